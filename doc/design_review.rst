@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it.
+Each finding below was fixed in the plan before design work started, or is fixed in the design. The last column names
+the bench figure or run that covers it.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cs1 was shared by the input and the DAC and connected to a reference straight after the input. Through the
+       bench's 1 kOhm and 1 nF the reference then moved with vin squared, about -62 dBc of third harmonic at -6 dBFS.
+     - blocks SNDR
+     - A fixed charge per cycle from each reference. The first integrator now has its own DAC capacitors Cd1
+       (see S1), reset to vcm in phase 1 like those of the second integrator.
+     - ``mod`` prints ``ref_p_ua`` and ``ref_n_ua`` at each of the three inputs. They must agree within 2%. The
+       comparison is read from the run's table, since one run sees one input.
+   * - R2
+     - The first integrator swings to 0.82 V differential at -6 dBFS and 0.75 V at a +0.3 V input, beyond the
+       +-0.4 V over which its gain is held. At 1.62 V the outputs reach 0.38 V and 1.24 V.
+     - blocks SNDR
+     - Output stacks of ota1 fit within 0.38 V of each rail. The ota1 bench sweeps to +-0.85 V.
+     - ``ota1.gain_wide_db`` at every corner; the model takes gain against output from it (not built yet).
+   * - R3
+     - Each side of a folded cascode slews with half the tail, and the constant-gm current is lowest at
+       ss_1v62_m40. A 60 uA tail slewed for over 30 ns.
+     - blocks int1_settle
+     - Tail of at least 120 uA at ss_1v62_m40, cascode branches of at least half the tail.
+     - ``step.settle_ns`` and ``step.slew_ns`` at every corner.
+   * - R4
+     - With the clocks frozen the OTA inputs have no DC path, and holding the CMFB node at a fixed level is
+       ill-conditioned.
+     - blocks gain and phase-margin rows
+     - Inputs driven at 0.3 V for gain, a bench servo with a pole far below 1 Hz closes the common-mode loop at DC
+       only, and each summing node returns to DC through a large inductor for loop gain.
+     - ``ota1.op_cm_error_mv`` and ``ota2.op_cm_error_mv``, which must be under 10 mV.
+   * - R5
+     - The model's agreement needs the model's density at the same corner and input, and rerunning block benches in
+       each mod run would push CI past 45 minutes.
+     - blocks model_match
+     - mod becomes a command bench with one short parameter deck when the model lands.
+     - Not built yet (signoff/pending).
+   * - R6
+     - At vin = 0 an exactly balanced StrongARM can leave q = qb, and both selects would then short vrefp to vrefn
+       through the DAC capacitors.
+     - risk to mod_dc
+     - The selects are made from q and from its own inverse, each gated by p2d. The mod bench starts the second
+       integrator with a few millivolts of differential state.
+     - ``mod.select_overlap_ns`` (must be 0) and ``clkgen.sp_sn_overlap_ns`` (row ``clk_select_overlap``).
+   * - R7
+     - The specification names two boost amplifiers, and a fully differential cascode has four cascode devices.
+     - clarification
+     - Two amplifier designs, FAn for the NMOS cascodes and FAp for the PMOS cascodes, each built once per side.
+     - Netlist reading of ``ip/ota1.spice``.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With Cs1 shared, the bottom-plate short moves the summing nodes, and ota1 has not recovered when the short
+       opens. The rest of the recovery is drawn through Cs1 from the references, so the reference charge still
+       follows vin and the third harmonic is about -71 dBc at the slow corner.
+     - blocks SNDR
+     - Separate DAC capacitors Cd1 = Cs1 = 1.5 pF per side, reset to vcm in phase 1. The charge that each
+       reference gives is then Cd1 (vref - vcm) whatever the input. The feedback factor falls from 0.59 to about
+       0.46 and the kT/C noise of the first stage grows, which ota1's gm and the noise budget absorb.
+     - ``mod.ref_p_ua`` and ``mod.ref_n_ua`` against the input; model SNDR with the references in it (not built yet).
+   * - S2
+     - A full-scale positive input drives a sinc3 decimator by 128 to exactly +2^21, which wraps to negative full
+       scale in a 22-bit output.
+     - wrong output at full scale
+     - The decimator saturates its output at +2097151 after a 23-bit datapath, and its bench runs all ones and all
+       zeros.
+     - Not built yet (signoff/pending).
+   * - S3
+     - Phase margin measured only in phase 2 misses the faster loop of phase 1, where the summing node has no input
+       capacitors.
+     - blocks ota1_pm, ota2_pm
+     - The loop is broken in each phase with that phase's loads, and ``pm_deg`` is the smaller margin.
+     - ``ota1.pm_phase1_deg``, ``ota1.pm_phase2_deg``, and the same for ota2.
+   * - S4
+     - A common-mode loop that rings within a phase is hidden by sampling the common mode once a cycle.
+     - blocks the CMFB ringing rows
+     - A second figure freezes the clocks in each phase, steps the common mode and counts crossings on the
+       continuous waveform.
+     - ``ota1.cm_rings_cont`` and ``ota2.cm_rings_cont``, rows ``ota1_cm_ringing_cont`` and
+       ``ota2_cm_ringing_cont``.
+   * - S5
+     - A 1 us supply ramp can start a beta multiplier through its wire and junction capacitance even with a dead
+       start-up circuit.
+     - blocks bias_startup
+     - The bias bench also starts at full supply from the zero-current state.
+     - ``bias.iref_zero_ua``, row ``bias_startup_zero``.

@@ -1,0 +1,41 @@
+* second integrator: sampling and DAC capacitors around ota2
+.include tgate.spice
+.include tgate_lvt.spice
+.subckt stage2 vdd vss inp inn vrefp vrefn vcm ibias vocm p1 p1b p1d p1db p2 p2b ps psb sp spb sn snb
++ outp outn
+
+* input capacitors, sampling the first integrator at vdd/2
+XCsp topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2 0.25 pF: noise shaped by the first stage
+XCsn topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2 0.25 pF
+Xsinp inp botp p1d p1db vdd vss tgate_lvt
+Xsinn inn botn p1d p1db vdd vss tgate_lvt
+Xshort botp botn ps psb vdd vss tgate_lvt
+
+* DAC capacitors
+XCdp topp dacp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cd2 = Cs2
+XCdn topn dacn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cd2
+Xrstp dacp vcm p1d p1db vdd vss tgate wn=3 wp=3 $ a quarter of stage1 widths for a sixth of its capacitance
+Xrstn dacn vcm p1d p1db vdd vss tgate wn=3 wp=3
+Xselpp dacp vrefp sp spb vdd vss tgate wn=3 wp=3
+Xselnn dacn vrefn sp spb vdd vss tgate wn=3 wp=3
+Xselpn dacp vrefn sn snb vdd vss tgate wn=3 wp=3
+Xselnp dacn vrefp sn snb vdd vss tgate wn=3 wp=3
+
+* top plates
+Xtopvp topp vcm p1 p1b vdd vss tgate wn=3 wp=3
+Xtopvn topn vcm p1 p1b vdd vss tgate wn=3 wp=3
+Xtopsp topp sumn p2 p2b vdd vss tgate wn=3 wp=3
+Xtopsn topn sump p2 p2b vdd vss tgate wn=3 wp=3
+
+Xota vdd vss sump sumn outp outn ibias vocm p1 p1b p2 p2b ota2
+
+* wire and bottom-plate loads until drawn
+Cwbotp botp vss 8f
+Cwbotn botn vss 8f
+Cwdacp dacp vss 8f
+Cwdacn dacn vss 8f
+Cwtopp topp vss 5f
+Cwtopn topn vss 5f
+Cwsump sump vss 5f
+Cwsumn sumn vss 5f
+.ends stage2

@@ -1,0 +1,184 @@
+"""Figures computed from simulated waveforms."""
+
+import math
+
+import numpy as np
+
+PERIOD = 1 / 6.144e6
+FULL_SCALE = 0.6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no column '{name}' (have {', '.join(sorted(waves))})")
+    return waves[name]
+
+
+def sample(time, values, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError(
+            f"sample times {instants[0]:.4g} to {instants[-1]:.4g} s fall outside the waveform "
+            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    return np.interp(instants, time, values)
+
+
+def average(time, values, start, end):
+    """Time average of a waveform between two instants."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s is not inside the waveform")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    levels = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (levels[1:] + levels[:-1]) / 2) / (end - start))
+
+
+def triangular_density(bits, settle=32, count=160):
+    """Share of ones over `count` bits after `settle`, weighted by a triangular window."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size < settle + count:
+        raise MeasureError(f"{bits.size} bits, need {settle + count}")
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("bits must be 0 or 1")
+    window = np.bartlett(count + 2)[1:-1]
+    return float(np.dot(window, bits[settle:settle + count]) / window.sum())
+
+
+def dc_error_pct(density, vin, full_scale=FULL_SCALE):
+    """|(2d - 1) FS - vin| as a share of full scale, in percent."""
+    if not 0 <= density <= 1:
+        raise MeasureError(f"density {density} outside 0 to 1")
+    return abs((2 * density - 1) * full_scale - vin) / full_scale * 100
+
+
+def count_rings(time, values, start, threshold=1e-3, every=None, offset=0.0, end=None):
+    """Crossings of the final value by more than `threshold` after `start`.
+
+    The final value is the last sample. With `every`, the waveform is first sampled once a period at
+    start + offset + k every, as for a common mode that is refreshed each cycle.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if end is not None:
+        if end <= start:
+            raise MeasureError("end is not after start")
+        keep = time <= end
+        time, values = time[keep], values[keep]
+    if start >= time[-1]:
+        raise MeasureError(f"start {start:.4g} s is after the waveform ends ({time[-1]:.4g} s)")
+    if every is not None:
+        if every <= 0:
+            raise MeasureError("sampling period must be positive")
+        steps = int(math.floor((time[-1] - start - offset) / every + 1e-9)) + 1
+        if steps < 3:
+            raise MeasureError("fewer than three samples after the start")
+        picked = sample(time, values, start + offset + every * np.arange(steps))
+    else:
+        picked = values[time >= start]
+    final = picked[-1]
+    sides = np.where(picked > final + threshold, 1, np.where(picked < final - threshold, -1, 0))
+    sides = sides[sides != 0]
+    return int(np.count_nonzero(np.diff(sides)))
+
+
+def settle_time(time, values, start, end, tolerance=1e-3):
+    """Time after `start` until the waveform stays within tolerance x step of its value at `end`."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s is not inside the waveform")
+    initial, final = sample(time, values, [start, end])
+    step = final - initial
+    if step == 0:
+        raise MeasureError("no step between start and end")
+    inside = (time >= start) & (time <= end)
+    window_time = time[inside]
+    error = np.abs(values[inside] - final)
+    outside = np.nonzero(error > abs(step) * tolerance)[0]
+    if outside.size == 0:
+        return 0.0, step
+    last = outside[-1]
+    if last + 1 >= window_time.size:
+        return end - start, step
+    return window_time[last + 1] - start, step
+
+
+def high_intervals(time, clock, level):
+    """(rise, fall) instants of every complete high pulse of a clock, interpolated at level."""
+    above = clock > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    instants = []
+    for index in edges:
+        before, after = clock[index] - level, clock[index + 1] - level
+        instants.append((time[index] + (time[index + 1] - time[index]) * before / (before - after),
+                         bool(above[index + 1])))
+    pulses = []
+    for (start, rising), (stop, falling) in zip(instants, instants[1:]):
+        if rising and not falling:
+            pulses.append((start, stop))
+    return pulses
+
+
+def slew_time(time, values, start, end, share=0.8):
+    """Time during which the output moves at more than `share` of its peak rate: the slewing part."""
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the step window")
+    window_time = time[inside]
+    rate = np.abs(np.gradient(values[inside], window_time))
+    fast = rate > share * rate.max()
+    return float(np.sum(np.diff(window_time)[fast[:-1]]))
+
+
+def bits_from_waveform(time, values, first, count, period=PERIOD, level=None):
+    """Logic levels of a waveform sampled once a period, from the instant `first`."""
+    instants = first + period * np.arange(count)
+    sampled = sample(time, values, instants)
+    if level is None:
+        level = (np.max(values) + np.min(values)) / 2
+    return (sampled > level).astype(int)
+
+
+def worst(values, key=abs):
+    """The value farthest from zero by `key`, whatever the order."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=key)

@@ -1,0 +1,182 @@
+"""Bench post-processing: reads what a deck wrote in its run folder and prints figures as name = number."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from sorrel import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not os.path.isdir(folder):
+        raise measure.MeasureError(f"run folder {folder} does not exist")
+    return folder
+
+
+def load(args):
+    path = args.file if os.path.isabs(args.file) else os.path.join(run_folder(), args.file)
+    waves = measure.read_wrdata(path)
+    return waves["time"], measure.column(waves, args.column)
+
+
+def rings(args):
+    time, values = load(args)
+    count = measure.count_rings(time, values, args.start, args.threshold, args.every, args.offset)
+    print(f"{args.name} = {count}")
+
+
+def settle(args):
+    time, values = load(args)
+    seconds, step = measure.settle_time(time, values, args.start, args.end, args.tolerance)
+    print(f"{args.name} = {seconds * 1e9:.3f}")
+
+
+def overlap(time, first, second, level):
+    """Longest interval, with crossings interpolated, in which both waveforms are above level."""
+    margin = np.minimum(first, second) - level
+    longest = 0.0
+    begin = time[0] if margin[0] > 0 else None
+    for index in range(1, len(margin)):
+        before, after = margin[index - 1], margin[index]
+        if (before > 0) == (after > 0):
+            continue
+        crossing = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+        if after > 0:
+            begin = crossing
+        else:
+            longest = max(longest, crossing - begin)
+            begin = None
+    if begin is not None:
+        longest = max(longest, time[-1] - begin)
+    return longest
+
+
+def supply_level(args):
+    supply = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(supply):
+        raise measure.MeasureError("no supply level: give --vdd or set SIGNOFF_VDD")
+    return supply
+
+
+def density(args):
+    waves = measure.read_wrdata(os.path.join(run_folder(), args.file))
+    time = waves["time"]
+    vin = args.vin
+    if vin is None:
+        text = os.environ.get("SIGNOFF_VIN")
+        if text is None:
+            raise measure.MeasureError("no input level: give --vin or set SIGNOFF_VIN")
+        vin = float(text)
+    supply = supply_level(args)
+    pulses = [pulse for pulse in measure.high_intervals(time, measure.column(waves, args.clock),
+                                                        supply / 2) if pulse[0] >= args.after]
+    needed = args.settle + args.count
+    if len(pulses) < needed:
+        raise measure.MeasureError(f"{len(pulses)} bit periods after {args.after:g} s, need {needed}")
+    middles = [(rise + fall) / 2 for rise, fall in pulses[:needed]]
+    levels = measure.sample(time, measure.column(waves, args.bit), middles)
+    bits = (levels > supply / 2).astype(int)
+    share = measure.triangular_density(bits, args.settle, args.count)
+    print(f"density = {share:.5f}")
+    print(f"dc_error_pct = {measure.dc_error_pct(share, vin):.4f}")
+    print(f"window_start_us = {pulses[args.settle][0] * 1e6:.4f}")
+    print(f"window_end_us = {pulses[needed - 1][1] * 1e6:.4f}")
+    if args.selects:
+        positive, negative = (measure.column(waves, name) for name in args.selects)
+        print(f"select_overlap_ns = {overlap(time, positive, negative, supply / 2) * 1e9:.3f}")
+
+    # power and reference charge over the same window
+    if args.supply:
+        begin, end = pulses[args.settle][0], pulses[needed - 1][1]
+        power = -supply * measure.average(time, measure.column(waves, args.supply), begin, end)
+        for label, name, level in args.reference:
+            current = measure.average(time, measure.column(waves, name), begin, end)
+            power -= float(level) * current
+            print(f"{label}_ua = {-current * 1e6:.4f}")
+        print(f"power_mw = {power * 1e3:.4f}")
+
+
+def step(args):
+    waves = measure.read_wrdata(os.path.join(run_folder(), args.file))
+    time = waves["time"]
+    supply = supply_level(args)
+    output = measure.column(waves, args.positive) - measure.column(waves, args.negative)
+    pulses = [pulse for pulse in measure.high_intervals(time, measure.column(waves, args.clock),
+                                                        supply / 2) if pulse[0] >= args.after]
+    if len(pulses) < 2:
+        raise measure.MeasureError(f"{len(pulses)} integrating phases after {args.after:g} s, need 2")
+    settles, slews, steps, rings = [], [], [], []
+    for rise, fall in pulses[:2]:
+        seconds, size = measure.settle_time(time, output, rise, fall, args.tolerance)
+        settles.append(seconds)
+        steps.append(size)
+        slews.append(measure.slew_time(time, output, rise, fall))
+        for name in args.boost:
+            rings.append(measure.count_rings(time, measure.column(waves, name), rise,
+                                             args.threshold, end=fall))
+    if steps[0] * steps[1] >= 0:
+        raise measure.MeasureError(f"steps of {steps[0]:.3f} and {steps[1]:.3f} V do not go up and down")
+    print(f"settle_ns = {max(settles) * 1e9:.3f}")
+    print(f"slew_ns = {max(slews) * 1e9:.3f}")
+    print(f"step_up_v = {max(steps):.4f}")
+    print(f"step_down_v = {min(steps):.4f}")
+    if args.boost:
+        print(f"boost_rings = {max(rings)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sorrel.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    ring = commands.add_parser("rings", help="crossings of the final value after a disturbance")
+    settling = commands.add_parser("settle", help="settling time of a step, in ns")
+    for sub in (ring, settling):
+        sub.add_argument("--name", required=True)
+        sub.add_argument("--file", required=True)
+        sub.add_argument("--column", required=True)
+        sub.add_argument("--start", type=float, required=True)
+    ring.add_argument("--threshold", type=float, default=1e-3)
+    ring.add_argument("--every", type=float)
+    ring.add_argument("--offset", type=float, default=0.0)
+    ring.set_defaults(action=rings)
+    settling.add_argument("--end", type=float, required=True)
+    settling.add_argument("--tolerance", type=float, default=1e-3)
+    settling.set_defaults(action=settle)
+
+    dens = commands.add_parser("density", help="DC input as bit density")
+    steps = commands.add_parser("step", help="settling, slew and boost ringing of an integrator step")
+    for sub in (dens, steps):
+        sub.add_argument("--file", required=True)
+        sub.add_argument("--clock", required=True, help="column of the phase that ends each bit or step")
+        sub.add_argument("--after", type=float, default=0.0, help="first phase counted starts after this, s")
+        sub.add_argument("--vdd", type=float)
+    dens.add_argument("--bit", default="v(dout)")
+    dens.add_argument("--settle", type=int, default=32)
+    dens.add_argument("--count", type=int, default=160)
+    dens.add_argument("--vin", type=float)
+    dens.add_argument("--selects", nargs=2, metavar=("SP", "SN"))
+    dens.add_argument("--supply", help="column of the supply source current")
+    dens.add_argument("--reference", nargs=3, action="append", default=[],
+                      metavar=("LABEL", "COLUMN", "VOLTS"), help="a reference source: its current and level")
+    dens.set_defaults(action=density)
+    steps.add_argument("--positive", required=True)
+    steps.add_argument("--negative", required=True)
+    steps.add_argument("--boost", nargs="*", default=[])
+    steps.add_argument("--tolerance", type=float, default=1e-3)
+    steps.add_argument("--threshold", type=float, default=1e-3)
+    steps.set_defaults(action=step)
+
+    args = parser.parse_args(argv)
+    try:
+        args.action(args)
+    except measure.MeasureError as error:
+        print(f"sorrel.post {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+* ota1 testbench: gain, loop gain in both phases, common-mode feedback in transient
+
+.include $ROOT/ip/tgate.spice
+.include $ROOT/ip/tgate_lvt.spice
+
+* The DC servo reaches the CMFB control node of the cell through this global name.
+.global cmfb
+
+.param period=162.76n
+
+* supply, bias and common mode
+Vdd vdd 0 {vdd}
+Xbias vdd 0 ibias ib2 vocm bias
+Vib2 vdd ib2 0
+Vcm vcmpin 0 0.3
+Rcm vcmpin vcm 1k
+Ccm vcm 0 1n
+
+* clocks, non-overlapping, each through 1 kOhm with 1 ns edges
+Vc1 c1 0 pulse(0 1 0 1n 1n 76n {period})
+Vc2 c2 0 pulse(0 1 80.4n 1n 1n 77.36n {period})
+Vf2 f2 0 pwl(0 1 120n 1 121n 0 3517.96n 0 3518.96n 1 4006.24n 1 4007.24n 0)
+Vf1 f1 0 pwl(0 0 4251.76n 0 4252.76n 1)
+Vsel sel 0 dc 0
+Bp1 p1s 0 V = vdd * max(min(v(c1), 1 - v(f2)), max(v(f1), v(sel)))
+Bp2 p2s 0 V = vdd * min(max(v(c2), v(f2)), min(1 - v(f1), 1 - v(sel)))
+Bp1b p1bs 0 V = vdd - v(p1s)
+Bp2b p2bs 0 V = vdd - v(p2s)
+Rp1 p1s p1 1k
+Rp1b p1bs p1b 1k
+Rp2 p2s p2 1k
+Rp2b p2bs p2b 1k
+
+* device under test
+Xdut vdd 0 inp inn outp outn ibias vocm p1 p1b p2 p2b ota1
+
+* sampling and DAC capacitors with their top-plate switches, bottom plates at vcm
+XCsp cap_p vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCdp cap_p vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCsn cap_n vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCdn cap_n vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xtvp cap_p vcm p1 p1b vdd 0 tgate
+Xtvn cap_n vcm p1 p1b vdd 0 tgate
+Xtsp cap_p sum_p p2 p2b vdd 0 tgate
+Xtsn cap_n sum_n p2 p2b vdd 0 tgate
+
+* DC return of the summing nodes
+Lrp sum_p vcm 1e9
+Lrn sum_n vcm 1e9
+
+* Loop-gain injection between each summing node and the OTA input (voltage injection at a gate).
+* Vdiff also sets the differential input for the gain sweep.
+Vdiff dif 0 dc 0 ac 1
+Binp inp sum_p V = 0.5 * (v(dif) + v(offn))
+Binn inn sum_n V = -0.5 * (v(dif) + v(offn))
+
+* Input offset null: a servo in the first operating point, then held as a fixed source so the
+* gain sweep and the loop runs sit at zero differential output.
+Vnullon nullon 0 dc 1
+Vnullfix nullfix 0 dc 0
+Bnull offn 0 V = v(nullon) * (-30) * (v(outp) - v(outn)) + v(nullfix)
+
+* Cf1 sits inside the cell, so the loop runs move it out here: the control section zeroes the
+* cell's own pair and gives this copy its value, and swaps them back before the transient.
+XCfxp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+XCfxn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+
+* second-integrator sampling load
+Xtop outp cs2_p p1 p1b vdd 0 tgate_lvt
+Xton outn cs2_n p1 p1b vdd 0 tgate_lvt
+XCs2p cs2_p vcm sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+XCs2n cs2_n vcm sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+
+* Common-mode servo for the fixtures: proportional at DC, its pole near 1e-10 Hz, released
+* at 2 ns in the transient so that the switched-capacitor CMFB alone holds the common mode.
+Bcmerr cmerr 0 V = (v(outp) + v(outn))/2 - v(vocm)
+Rint cmerr cmslow 1
+Cint cmslow 0 1e9
+Bserv serv 0 V = 0.7 + 30 * v(cmslow)
+Vhold hold 0 dc 1 pwl(0 1 1n 1 2n 0)
+Sserv serv cmfb hold 0 servo
+.model servo sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
+* Common-mode kicks. The first lands on the CMFB control node in phase 1 and shifts the charge
+* that the switched capacitors must restore, so the step is seen cycle by cycle. The others,
+* 100 fC into each output with the clocks frozen, exercise the continuous loop of each phase.
+Ikc 0 cmfb pwl(0 0 986.56n 0 987.56n 2u 992.56n 2u 993.56n 0)
+Ikp 0 outp pwl(0 0 3540n 0 3541n 20u 3546n 20u 3547n 0 4280n 0 4281n 20u 4286n 20u 4287n 0)
+Ikn 0 outn pwl(0 0 3540n 0 3541n 20u 3546n 20u 3547n 0 4280n 0 4281n 20u 4286n 20u 4287n 0)
+
+.control
+set num_threads=1
+save outp outn vocm inp inn sum_p sum_n offn
+
+op
+let op_cm_error_mv = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
+echo "op_cm_error_mv = $&op_cm_error_mv"
+let tmp_offset = v(offn)
+set offset = "$&tmp_offset"
+alter vnullon dc = 0
+alter vnullfix dc = $offset
+
+* gain against differential output
+dc Vdiff -0.4m 0.4m 0.5u
+let vod = v(outp) - v(outn)
+let gain = abs(deriv(vod))
+let narrow = abs(vod) le 0.4
+let wide = abs(vod) le 0.85
+let gain_db = db(minimum(gain * narrow + 1e12 * (1 - narrow)))
+let gain_wide_db = db(minimum(gain * wide + 1e12 * (1 - wide)))
+let tmp_span = minimum(abs(vod[0]), abs(vod[length(vod) - 1]))
+echo "gain_db = $&gain_db"
+echo "gain_wide_db = $&gain_wide_db"
+echo "tmp_span = $&tmp_span"
+
+* loop gain, voltage injection at the OTA inputs
+let cf = @c.xdut.xcfp.c1[capacitance]
+set cfvalue = "$&cf"
+alter @c.xdut.xcfp.c1[capacitance] = 1e-18
+alter @c.xdut.xcfn.c1[capacitance] = 1e-18
+alter @c.xcfxp.c1[capacitance] = $cfvalue
+alter @c.xcfxn.c1[capacitance] = $cfvalue
+
+ac dec 20 1k 10g
+let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
+let loopdb = db(loop)
+let loopph = 180 / pi * cph(loop)
+meas ac tmp_fc2 when loopdb=0 fall=last
+meas ac tmp_ph2 find loopph at=tmp_fc2
+let pm_phase2_deg = 180 + tmp_ph2
+echo "pm_phase2_deg = $&pm_phase2_deg"
+set pm2 = "$&pm_phase2_deg"
+
+alter vsel dc = 1
+ac dec 20 1k 10g
+let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
+let loopdb = db(loop)
+let loopph = 180 / pi * cph(loop)
+meas ac tmp_fc1 when loopdb=0 fall=last
+meas ac tmp_ph1 find loopph at=tmp_fc1
+let pm_phase1_deg = 180 + tmp_ph1
+echo "pm_phase1_deg = $&pm_phase1_deg"
+let pm_deg = pm_phase1_deg
+if $pm2 lt pm_deg
+  let pm_deg = $pm2
+end
+echo "pm_deg = $&pm_deg"
+
+* clocked common-mode feedback
+alter vsel dc = 0
+alter @c.xdut.xcfp.c1[capacitance] = $cfvalue
+alter @c.xdut.xcfn.c1[capacitance] = $cfvalue
+alter @c.xcfxp.c1[capacitance] = 1e-18
+alter @c.xcfxn.c1[capacitance] = 1e-18
+tran 0.5n 4750n
+let cm = (v(outp) + v(outn)) / 2
+meas tran tmp_cm_end find cm at=3330.2n
+meas tran tmp_vocm_end find v(vocm) at=3330.2n
+let cm_error_mv = 1000 * abs(tmp_cm_end - tmp_vocm_end)
+echo "cm_error_mv = $&cm_error_mv"
+
+* Each window holds its last value afterwards, so the ring count after its kick ends with it.
+meas tran tmp_cm_frozen2 find cm at=4000n
+let clocked = cm * (time le 3330.2n) + tmp_cm_end * (time gt 3330.2n)
+let frozen2 = cm * (time le 4000n) + tmp_cm_frozen2 * (time gt 4000n)
+let frozen1 = cm
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_cm.txt clocked frozen2 frozen1
+.endc
+.end

@@ -1,0 +1,349 @@
+import numpy as np
+import pytest
+
+from sorrel import measure
+from sorrel import post
+
+
+def damped(time, amplitude, frequency, decay, final=0.9):
+    return final + amplitude * np.exp(-time / decay) * np.cos(2 * np.pi * frequency * time)
+
+
+# triangular-window density
+
+def test_density_of_constant_pattern():
+    bits = [1, 1, 0, 1] * 48
+    assert measure.triangular_density(bits) == pytest.approx(0.75, abs=0.01)
+
+
+def test_density_weights_the_middle_most():
+    early = [0] * 32 + [1] * 10 + [0] * 150
+    middle = [0] * 32 + [0] * 75 + [1] * 10 + [0] * 75
+    assert measure.triangular_density(middle) > 5 * measure.triangular_density(early)
+
+
+def test_density_ignores_settling_bits():
+    bits = [1] * 32 + [0] * 160
+    assert measure.triangular_density(bits) == 0.0
+
+
+def test_density_needs_enough_bits():
+    with pytest.raises(measure.MeasureError, match="need 192"):
+        measure.triangular_density([1] * 100)
+
+
+def test_density_rejects_non_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.triangular_density([0.5] * 192)
+
+
+def test_dc_error_known_values():
+    assert measure.dc_error_pct(0.75, 0.3) == pytest.approx(0.0)
+    assert measure.dc_error_pct(0.76, 0.3) == pytest.approx(2.0)
+    assert measure.dc_error_pct(0.25, -0.3) == pytest.approx(0.0)
+    # a swapped sign of the input is a full 100% error
+    assert measure.dc_error_pct(0.25, 0.3) == pytest.approx(100.0)
+
+
+# ring counting
+
+def test_rings_of_monotonic_settling_is_zero():
+    time = np.linspace(0, 1e-6, 5001)
+    assert measure.count_rings(time, 0.9 + 0.05 * np.exp(-time / 50e-9), 0) == 0
+
+
+def test_rings_one_overshoot():
+    time = np.linspace(0, 1e-6, 5001)
+    values = 0.9 - 0.05 * np.exp(-time / 40e-9) + 0.004 * np.exp(-((time - 150e-9) / 30e-9) ** 2)
+    assert measure.count_rings(time, values, 0) == 1
+
+
+def test_rings_counts_damped_oscillation():
+    time = np.linspace(0, 1e-6, 20001)
+    values = damped(time, 0.05, 20e6, 100e-9)
+    # 0.05 exp(-t/100n) exceeds 1 mV until about 391 ns, about 16 half periods of 25 ns
+    count = measure.count_rings(time, values, 0)
+    assert 13 <= count <= 17
+
+
+def test_rings_threshold_matters():
+    time = np.linspace(0, 1e-6, 20001)
+    values = damped(time, 0.05, 20e6, 100e-9)
+    assert measure.count_rings(time, values, 0, threshold=0.02) < measure.count_rings(time, values, 0)
+
+
+def test_rings_sampled_once_a_period_hides_fast_ringing():
+    time = np.linspace(0, 2e-6, 40001)
+    values = damped(time, 0.05, 1 / measure.PERIOD, 300e-9)
+    assert measure.count_rings(time, values, 0) > 4
+    assert measure.count_rings(time, values, 0, every=measure.PERIOD) == 0
+
+
+def test_rings_start_after_end_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError, match="after the waveform ends"):
+        measure.count_rings(time, time, 2e-6)
+
+
+# settling
+
+def test_settle_of_exponential():
+    time = np.linspace(0, 200e-9, 20001)
+    seconds, step = measure.settle_time(time, 0.5 * (1 - np.exp(-time / 6e-9)), 0, 200e-9)
+    assert seconds == pytest.approx(6e-9 * np.log(1000), rel=0.02)
+    assert step == pytest.approx(0.5, rel=1e-3)
+
+
+def test_settle_scales_with_time_constant():
+    time = np.linspace(0, 200e-9, 20001)
+    fast, _ = measure.settle_time(time, 1 - np.exp(-time / 5e-9), 0, 200e-9)
+    slow, _ = measure.settle_time(time, 1 - np.exp(-time / 10e-9), 0, 200e-9)
+    assert slow == pytest.approx(2 * fast, rel=0.02)
+
+
+def test_settle_down_step_has_negative_step():
+    time = np.linspace(0, 200e-9, 20001)
+    seconds, step = measure.settle_time(time, np.exp(-time / 6e-9), 0, 200e-9)
+    assert step < 0
+    assert seconds == pytest.approx(6e-9 * np.log(1000), rel=0.02)
+
+
+def test_settle_never_settled_is_whole_window():
+    time = np.linspace(0, 100e-9, 1001)
+    values = time * 1e7 + 0.01 * np.sin(2 * np.pi * 1e8 * time)
+    seconds, _ = measure.settle_time(time, values, 0, 95e-9)
+    assert seconds > 90e-9
+
+
+def test_settle_without_step_fails():
+    time = np.linspace(0, 1e-7, 11)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.settle_time(time, np.ones(11), 0, 1e-7)
+
+
+# bits from a waveform
+
+def test_bits_sampled_on_the_right_edge():
+    time = np.linspace(0, 10 * measure.PERIOD, 10001)
+    pattern = np.array([1, 0, 0, 1, 1, 0, 1, 0, 1, 1])
+    values = 1.8 * pattern[np.minimum((time / measure.PERIOD).astype(int), 9)]
+    bits = measure.bits_from_waveform(time, values, 0.5 * measure.PERIOD, 10, level=0.9)
+    assert list(bits) == list(pattern)
+
+
+def test_bits_outside_waveform_fail():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.bits_from_waveform(time, time, 0.5e-6, 10)
+
+
+# worst
+
+def test_worst_in_both_orders():
+    assert measure.worst([0.2, -0.7]) == -0.7
+    assert measure.worst([-0.7, 0.2]) == -0.7
+    assert measure.worst([0.7, -0.2]) == 0.7
+    assert measure.worst([-0.2, 0.7]) == 0.7
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# files
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_wrdata(tmp_path):
+    waves = measure.read_wrdata(write(tmp_path / "a.txt", "time v(a)\n0 1\n1e-9 2\n"))
+    assert list(waves["v(a)"]) == [1, 2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("v(a) time\n0 1\n1 2\n", "header"),
+    ("time v(a)\n0 1\n1e-9\n", "fields"),
+    ("time v(a)\n0 1\n1e-9 x\n", "not a number"),
+    ("time v(a)\n0 1\n", "fewer than two"),
+    ("time v(a)\n1 1\n0 2\n", "monotonic"),
+    ("time v(a)\n0 nan\n1 2\n", "non-finite"),
+])
+def test_read_wrdata_garbled(tmp_path, text, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(write(tmp_path / "a.txt", text))
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(str(tmp_path / "none.txt"))
+
+
+def test_missing_column_fails(tmp_path):
+    waves = measure.read_wrdata(write(tmp_path / "a.txt", "time v(a)\n0 1\n1e-9 2\n"))
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.column(waves, "v(b)")
+
+
+# post commands end to end
+
+def modulator_file(path, pattern, period=measure.PERIOD):
+    count = len(pattern)
+    time = np.linspace(0, count * period, count * 40 + 1)
+    index = np.minimum((time / period).astype(int), count - 1)
+    dout = 1.8 * np.asarray(pattern)[index]
+    sp = np.where((time % period) > 0.55 * period, 1.8, 0.0) * (dout > 0.9)
+    sn = np.where((time % period) > 0.55 * period, 1.8, 0.0) * (dout < 0.9)
+    phase = np.where((time % period) > 0.5 * period, 1.8, 0.0)
+    lines = ["time v(dout) v(sp) v(sn) v(p2)"]
+    lines += [f"{t:.6e} {a:.4f} {b:.4f} {c:.4f} {d:.1f}" for t, a, b, c, d in zip(time, dout, sp, sn, phase)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_density(tmp_path, monkeypatch, capsys):
+    modulator_file(tmp_path / "bits.txt", [1, 1, 0, 1] * 50)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["density", "--file", "bits.txt", "--clock", "v(p2)", "--vin", "0.3",
+                      "--vdd", "1.8", "--selects", "v(sp)", "v(sn)"])
+    out = capsys.readouterr().out
+    assert code == 0
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["density"]) == pytest.approx(0.75, abs=0.01)
+    assert float(figures["dc_error_pct"]) < 2
+    assert float(figures["select_overlap_ns"]) == 0
+
+
+def test_post_density_without_input_level_fails(tmp_path, monkeypatch, capsys):
+    modulator_file(tmp_path / "bits.txt", [1, 0] * 100)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    code = post.main(["density", "--file", "bits.txt", "--clock", "v(p2)", "--vdd", "1.8"])
+    assert code == 1
+    assert "no input level" in capsys.readouterr().err
+
+
+def test_post_overlap_of_selects():
+    time = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    first = np.array([0, 1, 1, 1, 0, 0, 0.0])
+    second = np.array([0, 0, 1, 1, 1, 0, 0.0])
+    assert post.overlap(time, first, second, 0.5) == pytest.approx(2.0)
+    assert post.overlap(time, second, first, 0.5) == pytest.approx(2.0)
+    assert post.overlap(time, first, 1 - first, 0.5) == 0.0
+
+
+def test_post_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["rings", "--name", "x", "--file", "none.txt", "--column", "v(a)", "--start", "0"])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_density_too_few_periods_fails(tmp_path, monkeypatch, capsys):
+    modulator_file(tmp_path / "bits.txt", [1, 0] * 50)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["density", "--file", "bits.txt", "--clock", "v(p2)", "--vin", "0", "--vdd", "1.8"])
+    assert code == 1
+    assert "need 192" in capsys.readouterr().err
+
+
+# clock pulses and slewing
+
+def test_high_intervals_interpolates_edges():
+    time = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    clock = np.array([0, 0, 2, 2, 0, 2, 2.0])
+    assert measure.high_intervals(time, clock, 1.0) == [(1.5, 3.5)]
+
+
+def test_slew_of_ramp_then_exponential():
+    time = np.linspace(0, 100e-9, 100001)
+    ramp_end = 10e-9
+    values = np.where(time < ramp_end, time / ramp_end * 0.4,
+                      0.4 + 0.1 * (1 - np.exp(-(time - ramp_end) / 5e-9)))
+    assert measure.slew_time(time, values, 0, 100e-9) == pytest.approx(10e-9, rel=0.05)
+    linear = 0.5 * (1 - np.exp(-time / 6e-9))
+    assert measure.slew_time(time, linear, 0, 100e-9) < 2e-9
+
+
+def step_file(path, tau_up, tau_down, ring=0.0):
+    period = measure.PERIOD
+    time = np.linspace(0, 3 * period, 30001)
+    phase = np.where((time % period) > 0.5 * period, 1.8, 0.0)
+    into = (time % period) - 0.5 * period
+    settled = np.where(into > 0, 1 - np.exp(-np.maximum(into, 0) / np.where(
+        (time // period) % 2 == 0, tau_up, tau_down)), 0)
+    cycle = time // period
+    level = np.where(cycle == 0, settled * 0.5, np.where(cycle == 1, 0.5 - settled * 0.5, 0))
+    boost = 0.85 + ring * np.exp(-np.maximum(into, 0) / 20e-9) * np.cos(2 * np.pi * 100e6 * into)
+    lines = ["time v(y1p) v(y1n) v(p2) v(boost)"]
+    lines += [f"{t:.6e} {0.9 + a / 2:.7f} {0.9 - a / 2:.7f} {b:.1f} {c:.6f}"
+              for t, a, b, c in zip(time, level, phase, boost)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_step(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["step", "--file", "step.txt", "--clock", "v(p2)", "--vdd", "1.8",
+                      "--positive", "v(y1p)", "--negative", "v(y1n)", "--boost", "v(boost)"])
+    captured = capsys.readouterr()
+    return code, dict(line.split(" = ") for line in captured.out.splitlines()), captured.err
+
+
+def test_step_takes_the_slower_direction_in_both_orders(tmp_path, monkeypatch, capsys):
+    step_file(tmp_path / "step.txt", 4e-9, 8e-9)
+    code, first, _ = run_step(tmp_path, monkeypatch, capsys)
+    step_file(tmp_path / "step.txt", 8e-9, 4e-9)
+    code2, second, _ = run_step(tmp_path, monkeypatch, capsys)
+    assert code == code2 == 0
+    expected = 8e-9 * np.log(1000) * 1e9
+    assert float(first["settle_ns"]) == pytest.approx(expected, rel=0.03)
+    assert float(second["settle_ns"]) == pytest.approx(expected, rel=0.03)
+    assert float(first["step_up_v"]) == pytest.approx(0.5, rel=0.01)
+    assert float(first["step_down_v"]) == pytest.approx(-0.5, rel=0.01)
+    assert first["boost_rings"] == "0"
+
+
+def test_step_counts_boost_ringing(tmp_path, monkeypatch, capsys):
+    step_file(tmp_path / "step.txt", 4e-9, 4e-9, ring=0.02)
+    code, figures, _ = run_step(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert int(figures["boost_rings"]) >= 4
+
+
+def test_step_in_one_direction_fails(tmp_path, monkeypatch, capsys):
+    step_file(tmp_path / "step.txt", 4e-9, 4e-9)
+    text = (tmp_path / "step.txt").read_text().splitlines()
+    header, rows = text[0], [line.split() for line in text[1:]]
+    for row in rows:
+        row[1], row[2] = (row[1], row[2]) if float(row[0]) < measure.PERIOD else ("0.9", "0.9")
+    (tmp_path / "step.txt").write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    code, _, error = run_step(tmp_path, monkeypatch, capsys)
+    assert code == 1
+
+
+def test_average_of_known_waveform():
+    time = np.linspace(0, 1, 1001)
+    assert measure.average(time, time, 0, 1) == pytest.approx(0.5)
+    assert measure.average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, time, 0.5, 2)
+
+
+def test_post_power_and_reference_current(tmp_path, monkeypatch, capsys):
+    period = measure.PERIOD
+    time = np.linspace(0, 200 * period, 8001)
+    phase = np.where((time % period) > 0.5 * period, 1.8, 0.0)
+    dout = np.where((time // period) % 2 == 0, 1.8, 0.0)
+    lines = ["time v(dout) v(p2) i(vdd) i(vrefp)"]
+    lines += [f"{t:.6e} {a:.3f} {b:.3f} -5e-4 -3e-6" for t, a, b in zip(time, dout, phase)]
+    (tmp_path / "bits.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["density", "--file", "bits.txt", "--clock", "v(p2)", "--vin", "0", "--vdd", "1.8",
+                      "--supply", "i(vdd)", "--reference", "ref_p", "i(vrefp)", "0.6"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert code == 0
+    assert float(figures["power_mw"]) == pytest.approx(0.9 + 0.0018, rel=1e-3)
+    assert float(figures["ref_p_ua"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(figures["density"]) == pytest.approx(0.5, abs=0.01)

@@ -42,14 +42,14 @@ Xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF, about the sink ga
 Xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ same as Xccp
 Xcsp cmtp cmbp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 30 fF, each cycle moves a third of the error
 Xcsn cmtn cmbn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ same as Xcsp
-Xsrtp cmtp vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2
-Xsrtn cmtn vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2
-Xsrbp cmbp vbn p1 p1b vdd vss tgate wn=1 wp=1
-Xsrbn cmbn vbn p1 p1b vdd vss tgate wn=1 wp=1
-Xsotp cmtp outp p2 p2b vdd vss tgate_lvt wn=1 wp=2
-Xsotn cmtn outn p2 p2b vdd vss tgate_lvt wn=1 wp=2
-Xsobp cmbp cmfb p2 p2b vdd vss tgate wn=1 wp=1
-Xsobn cmbn cmfb p2 p2b vdd vss tgate wn=1 wp=1
+Xsrtp cmtp vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2 $ LVT for the mid-rail level at 1.62 V; small for little injection into 30 fF
+Xsrtn cmtn vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
+Xsrbp cmbp vbn p1 p1b vdd vss tgate wn=1 wp=1 $ vbn sits low enough for the NMOS half; small for little injection
+Xsrbn cmbn vbn p1 p1b vdd vss tgate wn=1 wp=1 $ same as Xsrbp
+Xsotp cmtp outp p2 p2b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
+Xsotn cmtn outn p2 p2b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
+Xsobp cmbp cmfb p2 p2b vdd vss tgate wn=1 wp=1 $ same as Xsrbp
+Xsobn cmbn cmfb p2 p2b vdd vss tgate wn=1 wp=1 $ same as Xsrbp
 
 * wire loads
 Cwvbn vbn vss 5f

@@ -156,15 +156,19 @@ def high_intervals(time, clock, level):
     return pulses
 
 
-def slew_time(time, values, start, end, share=0.8):
-    """Time during which the output moves at more than `share` of its peak rate: the slewing part."""
+def slew_time(time, values, start, end, share=0.1):
+    """Time after `start` until the waveform first comes within `share` of the step from its value at `end`.
+
+    This is the large-signal part of a step: slewing plus about two time constants of linear settling.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    initial, final = sample(time, values, [start, end])
+    if initial == final:
+        raise MeasureError("no step between start and end")
     inside = (time >= start) & (time <= end)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError("too few points in the step window")
-    window_time = time[inside]
-    rate = np.abs(np.gradient(values[inside], window_time))
-    fast = rate > share * rate.max()
-    return float(np.sum(np.diff(window_time)[fast[:-1]]))
+    near = np.nonzero(np.abs(values[inside] - final) < share * abs(final - initial))[0]
+    return float(time[inside][near[0]] - start)
 
 
 def bits_from_waveform(time, values, first, count, period=PERIOD, level=None):

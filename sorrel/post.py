@@ -19,13 +19,18 @@ def run_folder():
 def load(args):
     path = args.file if os.path.isabs(args.file) else os.path.join(run_folder(), args.file)
     waves = measure.read_wrdata(path)
-    return waves["time"], measure.column(waves, args.column)
+    return waves["time"], measure.column(waves, args.column[0])
 
 
 def rings(args):
-    time, values = load(args)
-    count = measure.count_rings(time, values, args.start, args.threshold, args.every, args.offset)
-    print(f"{args.name} = {count}")
+    if len(args.column) != len(args.start):
+        raise measure.MeasureError("give one --start for each --column")
+    path = args.file if os.path.isabs(args.file) else os.path.join(run_folder(), args.file)
+    waves = measure.read_wrdata(path)
+    counts = [measure.count_rings(waves["time"], measure.column(waves, name), start, args.threshold,
+                                  args.every, args.offset)
+              for name, start in zip(args.column, args.start)]
+    print(f"{args.name} = {max(counts)}")
 
 
 def settle(args):
@@ -110,13 +115,28 @@ def step(args):
         raise measure.MeasureError(f"{len(pulses)} integrating phases after {args.after:g} s, need 2")
     settles, slews, steps, rings = [], [], [], []
     for rise, fall in pulses[:2]:
+        # end before the phase's falling edge, whose switch charge would count as unsettled
+        fall -= args.guard
         seconds, size = measure.settle_time(time, output, rise, fall, args.tolerance)
         settles.append(seconds)
         steps.append(size)
         slews.append(measure.slew_time(time, output, rise, fall))
+        # the step's last switch edge is the delayed phase that connects the references
+        settled_from = rise
+        if args.last_edge:
+            edges = [start for start, _ in measure.high_intervals(time, measure.column(waves, args.last_edge),
+                                                                   supply / 2) if rise <= start < fall]
+            if not edges:
+                raise measure.MeasureError(f"no rising edge of {args.last_edge} in the phase at {rise:.4g} s")
+            settled_from = edges[0]
+        # count from the largest excursion after that edge, so that the edge's own feedthrough is not
+        # taken for ringing
         for name in args.boost:
-            rings.append(measure.count_rings(time, measure.column(waves, name), rise,
-                                             args.threshold, end=fall))
+            values = measure.column(waves, name)
+            inside = (time >= settled_from) & (time <= fall)
+            deviation = np.abs(values[inside] - measure.sample(time, values, [fall])[0])
+            peak = time[inside][np.argmax(deviation)]
+            rings.append(measure.count_rings(time, values, peak, args.threshold, end=fall))
     if steps[0] * steps[1] >= 0:
         raise measure.MeasureError(f"steps of {steps[0]:.3f} and {steps[1]:.3f} V do not go up and down")
     print(f"settle_ns = {max(settles) * 1e9:.3f}")
@@ -136,8 +156,10 @@ def main(argv=None):
     for sub in (ring, settling):
         sub.add_argument("--name", required=True)
         sub.add_argument("--file", required=True)
-        sub.add_argument("--column", required=True)
-        sub.add_argument("--start", type=float, required=True)
+    ring.add_argument("--column", action="append", required=True, help="repeat for the worst of several")
+    ring.add_argument("--start", type=float, action="append", required=True, help="one for each --column")
+    settling.add_argument("--column", nargs=1, required=True)
+    settling.add_argument("--start", type=float, required=True)
     ring.add_argument("--threshold", type=float, default=1e-3)
     ring.add_argument("--every", type=float)
     ring.add_argument("--offset", type=float, default=0.0)
@@ -165,7 +187,9 @@ def main(argv=None):
     steps.add_argument("--positive", required=True)
     steps.add_argument("--negative", required=True)
     steps.add_argument("--boost", nargs="*", default=[])
+    steps.add_argument("--last-edge", help="column of the clock whose rising edge ends the disturbance")
     steps.add_argument("--tolerance", type=float, default=1e-3)
+    steps.add_argument("--guard", type=float, default=1e-9, help="end the window this long before the phase ends, s")
     steps.add_argument("--threshold", type=float, default=1e-3)
     steps.set_defaults(action=step)
 

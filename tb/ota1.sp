@@ -19,6 +19,8 @@ Ccm vcm 0 1n
 * clocks, non-overlapping, each through 1 kOhm with 1 ns edges
 Vc1 c1 0 pulse(0 1 0 1n 1n 76n {period})
 Vc2 c2 0 pulse(0 1 80.4n 1n 1n 77.36n {period})
+* Freeze windows: phase 2 up to 120 ns and from 3519 to 4006 ns, phase 1 from 4252 ns. Each
+* begins and ends while its own phase is high, and Vsel holds phase 1 for the second loop run.
 Vf2 f2 0 pwl(0 1 120n 1 121n 0 3517.96n 0 3518.96n 1 4006.24n 1 4007.24n 0)
 Vf1 f1 0 pwl(0 0 4251.76n 0 4252.76n 1)
 Vsel sel 0 dc 0
@@ -78,8 +80,7 @@ Rint cmerr cmslow 1
 Cint cmslow 0 1e9
 Bserv serv 0 V = 0.7 + 30 * v(cmslow)
 Vhold hold 0 dc 1 pwl(0 1 1n 1 2n 0)
-Sserv serv cmfb hold 0 servo
-.model servo sw vt=0.5 vh=0.1 ron=1 roff=1e15
+Bhold cmfb 0 I = v(hold) * (v(cmfb) - v(serv))
 
 * Common-mode kicks. The first lands on the CMFB control node in phase 1 and shifts the charge
 * that the switched capacitors must restore, so the step is seen cycle by cycle. The others,
@@ -90,7 +91,7 @@ Ikn 0 outn pwl(0 0 3540n 0 3541n 20u 3546n 20u 3547n 0 4280n 0 4281n 20u 4286n 2
 
 .control
 set num_threads=1
-save outp outn vocm inp inn sum_p sum_n offn
+save outp outn vocm inp inn sum_p sum_n offn dif
 
 op
 let op_cm_error_mv = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
@@ -101,17 +102,31 @@ alter vnullon dc = 0
 alter vnullfix dc = $offset
 
 * gain against differential output
-dc Vdiff -0.4m 0.4m 0.5u
+* A coarse sweep finds the inputs that take the output to +-0.9 V (or its limits), and a
+* fine one spans them with 150 points.
+dc Vdiff -1m 1m 10u
+let vod = v(outp) - v(outn)
+let vin = v(dif)
+let below = vod lt -0.9
+let above = vod gt 0.9
+let tmp_in_lo = maximum(vin * below - 1 * (1 - below)) - 10e-6
+let tmp_in_hi = minimum(vin * above + 1 * (1 - above)) + 10e-6
+if tmp_in_lo lt -1e-3
+  let tmp_in_lo = -1e-3
+end
+if tmp_in_hi gt 1e-3
+  let tmp_in_hi = 1e-3
+end
+let tmp_step = (tmp_in_hi - tmp_in_lo) / 150
+dc Vdiff $&tmp_in_lo $&tmp_in_hi $&tmp_step
 let vod = v(outp) - v(outn)
 let gain = abs(deriv(vod))
 let narrow = abs(vod) le 0.4
 let wide = abs(vod) le 0.85
 let gain_db = db(minimum(gain * narrow + 1e12 * (1 - narrow)))
 let gain_wide_db = db(minimum(gain * wide + 1e12 * (1 - wide)))
-let tmp_span = minimum(abs(vod[0]), abs(vod[length(vod) - 1]))
 echo "gain_db = $&gain_db"
 echo "gain_wide_db = $&gain_wide_db"
-echo "tmp_span = $&tmp_span"
 
 * loop gain, voltage injection at the OTA inputs
 let cf = @c.xdut.xcfp.c1[capacitance]

@@ -3,7 +3,7 @@ sorrel second OTA: gain, loop phase margin and common-mode loop
 .include $ROOT/ip/tgate_lvt.spice
 
 .param tclk={1/6.144e6}
-.param tstep={15*tclk+20n}
+.param tstep={12*tclk+20n}
 .param lbig=1e6
 
 Vdd vdd 0 {vdd}
@@ -122,7 +122,7 @@ let op_cm_error_mv = 1000 * abs((v(outp_a) + v(outn_a))/2 - v(vocm_a))
 echo "op_cm_error_mv = $&op_cm_error_mv"
 
 * gain, least over +-0.4 V differential output
-dc vid -5m 5m 0.05m
+dc vid -4m 4m 0.1m
 let vod = v(outp_a) - v(outn_a)
 let slope = abs(deriv(vod))
 let inside = abs(vod) le 0.4
@@ -132,12 +132,12 @@ echo "gain_db = $&gain_db"
 
 * common mode after a 50 mV input step: clocked, and frozen in either phase
 save outp_a outn_a outp_b outn_b outp_c outn_c vocm_c
-tran 0.5n 5.696615u
+tran 0.5n 4.882813u
 let cmclk = (v(outp_c) + v(outn_c))/2
 let cmp2 = (v(outp_a) + v(outn_a))/2
 let cmp1 = (v(outp_b) + v(outn_b))/2
-meas tran tmp_cm_end find cmclk at=5.691615u
-meas tran tmp_vocm_end find v(vocm_c) at=5.691615u
+meas tran tmp_cm_end find cmclk at=4.877813u
+meas tran tmp_vocm_end find v(vocm_c) at=4.877813u
 let cm_error_mv = 1000 * abs(tmp_cm_end - tmp_vocm_end)
 echo "cm_error_mv = $&cm_error_mv"
 wrdata ota2_cm.txt cmclk cmp1 cmp2

@@ -37,8 +37,8 @@ Xquant vdd 0 y2p y2n ck qload qbload quant
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(y1p) v(y1n) v(p2) v(xint1.xota.nboost_p) v(xint1.xota.nboost_n) v(xint1.xota.pboost_p) v(xint1.xota.pboost_n)
+save v(y1p) v(y1n) v(p2) v(p2d) v(xint1.xota.nboost_p) v(xint1.xota.nboost_n) v(xint1.xota.pboost_p) v(xint1.xota.pboost_n)
 tran 0.1n 2.6u uic
-wrdata step.txt v(y1p) v(y1n) v(p2) v(xint1.xota.nboost_p) v(xint1.xota.nboost_n) v(xint1.xota.pboost_p) v(xint1.xota.pboost_n)
+wrdata step.txt v(y1p) v(y1n) v(p2) v(p2d) v(xint1.xota.nboost_p) v(xint1.xota.nboost_n) v(xint1.xota.pboost_p) v(xint1.xota.pboost_n)
 .endc
 .end

@@ -259,12 +259,14 @@ def test_high_intervals_interpolates_edges():
 
 def test_slew_of_ramp_then_exponential():
     time = np.linspace(0, 100e-9, 100001)
-    ramp_end = 10e-9
-    values = np.where(time < ramp_end, time / ramp_end * 0.4,
-                      0.4 + 0.1 * (1 - np.exp(-(time - ramp_end) / 5e-9)))
-    assert measure.slew_time(time, values, 0, 100e-9) == pytest.approx(10e-9, rel=0.05)
+    ramp_end = 20e-9
+    values = np.where(time < ramp_end, time / ramp_end * 0.45,
+                      0.45 + 0.05 * (1 - np.exp(-(time - ramp_end) / 5e-9)))
+    assert measure.slew_time(time, values, 0, 100e-9) == pytest.approx(20e-9, rel=0.01)
+    falling = 0.5 - values
+    assert measure.slew_time(time, falling, 0, 100e-9) == pytest.approx(20e-9, rel=0.01)
     linear = 0.5 * (1 - np.exp(-time / 6e-9))
-    assert measure.slew_time(time, linear, 0, 100e-9) < 2e-9
+    assert measure.slew_time(time, linear, 0, 100e-9) == pytest.approx(6e-9 * np.log(10), rel=0.01)
 
 
 def step_file(path, tau_up, tau_down, ring=0.0):
@@ -347,3 +349,29 @@ def test_post_power_and_reference_current(tmp_path, monkeypatch, capsys):
     assert float(figures["power_mw"]) == pytest.approx(0.9 + 0.0018, rel=1e-3)
     assert float(figures["ref_p_ua"]) == pytest.approx(3.0, rel=1e-3)
     assert float(figures["density"]) == pytest.approx(0.5, abs=0.01)
+
+
+def test_post_rings_takes_the_worst_column_in_both_orders(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 1e-6, 20001)
+    quiet = 0.9 + 0.05 * np.exp(-time / 50e-9)
+    ringing = damped(time, 0.05, 20e6, 100e-9)
+    lines = ["time quiet ringing"] + [f"{t:.6e} {a:.6f} {b:.6f}" for t, a, b in zip(time, quiet, ringing)]
+    (tmp_path / "cm.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    results = []
+    for order in (["quiet", "ringing"], ["ringing", "quiet"]):
+        arguments = ["rings", "--name", "cm", "--file", "cm.txt"]
+        for name in order:
+            arguments += ["--column", name, "--start", "0"]
+        assert post.main(arguments) == 0
+        results.append(int(capsys.readouterr().out.split(" = ")[1]))
+    assert results[0] == results[1] >= 13
+
+
+def test_post_rings_needs_a_start_for_each_column(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cm.txt").write_text("time a b\n0 1 1\n1e-9 1 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["rings", "--name", "cm", "--file", "cm.txt", "--column", "a", "--column", "b",
+                      "--start", "0"])
+    assert code == 1
+    assert "one --start" in capsys.readouterr().err

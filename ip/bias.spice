@@ -9,7 +9,8 @@ Xmn2 pgate nbias nsrc vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 
 Xrs nsrc vss vss sky130_fd_pr__res_high_po w=1 l=27 $ about 9 kOhm for 10 uA at the outputs
 
 * start-up
-Xmpu st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA, so Xmdet wins easily
+Xmpu1 st vss pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA, so Xmdet wins easily
+Xmpu2 pull vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, since one at L 20 has no valid model bin at ss
 Xmdet st nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as Xmn1, sinks 10 uA once the core runs
 Xmst pgate st nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to lift nbias past threshold
 
@@ -27,6 +28,7 @@ Cwpgate pgate vss 5f
 Cwnbias nbias vss 8f
 Cwnsrc nsrc vss 3f
 Cwst st vss 2f
+Cwpull pull vss 1f
 Cwvocm vocm vss 5f
 
 .ends bias

@@ -99,8 +99,10 @@ Cwpsdrive_b psdrive_b vss 3f
 Cwpsdrive_c psdrive_c vss 3f
 
 * comparator clock
-XMckan ck_n drive1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMckap ck_n drive1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
+* ck follows p1d, not p1, so q changes only after the selects' p2d gate has fallen. Taken from p1 it
+* rose while p2d was still high at ff_1v98_85, and sp and sn overlapped for 20 ps.
+XMckan ck_n drive1d_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMckap ck_n drive1d_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
 XMckbn ck ck_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ quantizer clock input, about 10 fF
 XMckbp ck ck_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS for equal edges
 Cwck_n ck_n vss 2f

@@ -19,3 +19,82 @@ asymmetric, with L of 1.0 um on the falling and 1.8 um on the rising edges, whic
 
 A 20 ps transient step capped ngspice's internal step, and a control-language loop walked every time point. The bench
 now uses a 0.1 ns step and one `meas integ` a cycle, and runs in about 9 s.
+
+## bias: start-up pull-up outside the model's range
+
+The start-up pull-up was one PMOS of W 0.42 and L 20 um. At the ss corners the kit's model for that size has a
+negative Pclm, which plain ngspice refuses. The pull-up is now two PMOS of L 10 um in series, with about the same
+current.
+
+## ota2 fixture: gain of 0.6 V/V
+
+The frozen clocks drove p1b low together with p1, so half of every transmission gate conducted. The frozen levels
+are now complementary.
+
+## ota2 fixture: servo open at the operating point
+
+The servo's enable was a local node of a bench subcircuit, so its switch stayed open and the output common mode was
+781 mV off. The enable is now a port.
+
+## OTA fixtures: transient stopped at its first step
+
+A 1e20 H DC-return inductor is numerically hostile in a transient. The benches use 1e6 H with a switch that opens
+the servo at 2 ns, and raise the inductors to 1e20 H only for the loop gain.
+
+## OTA fixtures: slow DC sweeps
+
+signoff runs ngspice with `ngbehavior=hsa`, under which every point of a .dc sweep needs gmin stepping, and a
+1601-point sweep took 170 s. The benches now sweep a coarse grid of about 200 points and a fine one of about 150,
+with the limits of the fine one taken from the coarse one. A fixed sweep target of +-0.9 V also failed at
+ss_1v62_m40, where the output cannot reach it.
+
+## ota2: folding node at 0.14 V
+
+The cascode bias replica was too strong and put the sinks in triode. Narrow stacked replicas now place the folding
+node at 0.28 V and the PMOS sources 0.28 V below vdd.
+
+## ota1: boost levels drifted with the corner
+
+The first sizing put the folding node at 0.05 V at ss_1v62_m40 and left 0.1 V across the top PMOS sources at
+ff_1v98_85. Resized followers and amplifiers centre them at 0.27 V and 0.30 V at tt. Part of the drift remains,
+because each boost amplifier's level shifter and amplifier are opposite device types (see signoff/pending).
+
+## ota1: output common mode 25 mV low
+
+The sinks carried more at vbn than the PMOS side supplies, and the switched-capacitor CMFB held the common mode
+25 mV low at tt. Widening the vbn diode from 3 to 3.5 um brought the error to 3 to 10 mV.
+
+## ota1: gain of 71.8 dB at ss_1v62_85
+
+Boost amplifiers of L 0.5 um gave 79 dB at tt and 71.8 dB at ss_1v62_85. At L 1 um they give 88.5 and 83.3 dB.
+
+## ota1: phase-2 crossover too slow
+
+The phase-2 loop crossed at 30 MHz at tt and 24 MHz at ss_1v62_85. The input pair went from W/L 50 to 100 at the
+same area and the CMFB capacitors were halved, which gives 42.6 and 33 MHz.
+
+## ota1: common-mode loop rang in phase 1
+
+The continuous common-mode loop made 2 crossings in frozen phase 1 at ss_1v62_m40. A 0.6 pF MIM from the CMFB node
+to vss lowers its high-frequency gain.
+
+## ota1: PMOS cascode gates rang after a step
+
+The step bench counted 6 crossings on the boost outputs at tt, with the PMOS cascode gates ringing at about
+100 MHz for 25 ns. The followers of both level shifters ran at 2 to 2.5 uA, which left their poles close to the
+boost loops' crossover. They now run at 8 to 10 uA with widths scaled to keep the same shift, for about 50 uW more.
+
+## step bench: the final value taken at the phase edge
+
+The first settling figure took the final value at the falling edge of p2, where the top-plate switches already
+inject charge, and read 78.6 ns (the whole phase). The window now ends 1 ns before that edge.
+
+## ota1 fixture: servo stayed open at ss_1v62_85
+
+A hysteretic ideal switch that released the servo stayed open in the operating point, the outputs sat at the rail
+and op_cm_error_mv read 796. A B-source conductance replaces the switch.
+
+## ota1 fixture: lost vectors
+
+ngspice drops the vectors of one analysis when the next runs, so some prints and `alter` values came out empty.
+Values now go through `set` variables and are printed at once.

@@ -36,7 +36,8 @@ First reading
        ss_1v62_m40. A 60 uA tail slewed for over 30 ns.
      - blocks int1_settle
      - Tail of at least 120 uA at ss_1v62_m40, cascode branches of at least half the tail.
-     - ``step.settle_ns`` and ``step.slew_ns`` at every corner.
+     - ``step.settle_ns`` and ``step.slew_ns`` at every corner. ``slew_ns`` is the time to come within 10% of
+       the final value. Settling misses 60 ns at ss_1v62_m40 (signoff/pending).
    * - R4
      - With the clocks frozen the OTA inputs have no DC path, and holding the CMFB node at a fixed level is
        ill-conditioned.
@@ -108,5 +109,6 @@ Second reading
      - A 1 us supply ramp can start a beta multiplier through its wire and junction capacitance even with a dead
        start-up circuit.
      - blocks bias_startup
-     - The bias bench also starts at full supply from the zero-current state.
-     - ``bias.iref_zero_ua``, row ``bias_startup_zero``.
+     - The bias bench also starts at full supply from the zero-current state. With the planted start-up fault
+       this core stays dead after the 1 us ramp too, so both rows catch it here.
+     - ``bias.iref_zero_ua``, row ``bias_startup_zero``; the fault ``tests/faults/bias_startup.patch``.

@@ -56,7 +56,47 @@ into third-harmonic distortion (doc/design_review.rst, S1).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, `signoff run signoff/sorrel.toml` at commit ab089db, on the schematic
+netlists with estimated wire loads (no block is drawn yet). Each is the worst over the corners listed in the
+specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at each slow corner.
+
+| Figure | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| ota1 DC gain over +-0.4 V (schematic) | at least 72 dB | 75.96 dB (88.67 at tt) | ff_1v98_85 | met; stretch of 80 dB missed at ff_1v98_85 |
+| ota1 DC gain over +-0.85 V (schematic) | none, used by the model | 40.3 dB (78.1 at tt) | ss_1v62_m40 | printed |
+| ota1 gain under mismatch (schematic) | at least 66 dB | 81.21 dB | ss_1v62_m40 | met |
+| ota1 common-mode error under mismatch (schematic) | at most 50 mV | 18.0 mV | ss_1v62_85 | met |
+| First integrator settling, 0.5 V step to 0.1% (schematic) | at most 60 ns | 65.16 ns (36.58 at tt) | ss_1v62_m40 | missed, listed in signoff/pending |
+| ota1 phase margin, smaller of the two phases (schematic) | at least 60 deg | 87.0 deg | ff_1v98_m40 | met |
+| ota2 phase margin, smaller of the two phases (schematic) | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
+| Boost outputs after the step, crossings (schematic) | at most 1 | 1 | ss_1v62_m40 | met |
+| ota1 and ota2 common mode, crossings sampled each cycle (schematic) | at most 1 | 0 | | met |
+| ota1 and ota2 common mode in a frozen phase, crossings (schematic) | at most 1 | 1 | ss_1v62_m40 (ota1) | met |
+| Bias current after a 1 us supply ramp (schematic) | at least 2 uA | 6.39 uA | ss_1v62_m40 | met |
+| Bias current from the zero-current state (schematic) | at least 2 uA | 6.39 uA | ss_1v62_m40 | met |
+| Whole modulator, DC input as density, error at tt (schematic) | at most 1% FS | 0.679% | vin = +-0.3 V | met |
+| Whole modulator, DC input as density, error (schematic) | at most 1% FS | 0.710% | ss corners, vin = +-0.3 V | met |
+| Power at tt, supply and references (schematic) | at most 1.7 mW | 1.143 mW | | met |
+| Reference selects on together (schematic) | 0 ns | 0 ns | | met |
+| Model density against the transistors | at most 0.5% FS | not measured | | the model is not built yet |
+| Model SNDR at -6 dBFS | at least 78 dB | not measured | | the model is not built yet |
+| Decimation filter rows | | not measured | | not built yet |
+
+Bit density at tt_1v80_27 from the same run (`make typ` runs the same three simulations):
+
+| vin | density | error | vrefp current | vrefn current |
+|---|---|---|---|---|
+| -0.3 V | 0.24660 | 0.679% FS | 3.412 uA | -3.275 uA |
+| 0 V | 0.50000 | 0.000% FS | 3.403 uA | -3.283 uA |
+| +0.3 V | 0.75340 | 0.679% FS | 3.412 uA | -3.276 uA |
+
+The error at +-0.3 V is mostly the fixed droop of the references. Each reference gives (Cd1 + Cd2) x 0.3 V a
+cycle, about 3.4 uA, through the 1 kOhm source, so the reference reads about 0.6% low. The triangular window over
+160 bits adds up to 0.11%. The reference currents at the three inputs agree within 0.3% at every corner, which
+shows that the charge drawn from each reference does not follow the input.
+
+One whole `signoff run` took 20 minutes 40 seconds on 8 cores (131 CPU minutes). A typical mod run takes about
+3.7 minutes and the slowest (ff_1v98_m40) about 7.5, so the mod bench has a time-out of 15 minutes.
 
 ## Using it
 

@@ -98,3 +98,10 @@ and op_cm_error_mv read 796. A B-source conductance replaces the switch.
 
 ngspice drops the vectors of one analysis when the next runs, so some prints and `alter` values came out empty.
 Values now go through `set` variables and are printed at once.
+
+## clkgen: reference selects overlapped at ff_1v98_85
+
+In the whole modulator, sp and sn were both above vdd/2 for 15 to 23 ps at ff_1v98_85, although the clkgen bench
+(with q from the bench) showed none. The comparator clock was taken from the p1 driver, so it could rise while the
+p2d gate of the selects was still falling, and the fast quantizer changed q inside that window. The comparator clock
+now follows p1d, and the overlap is 0 at every corner.

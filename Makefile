@@ -23,5 +23,6 @@ layout pex sndr datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 test:
+	@echo "open items, signoff/pending:"; cat signoff/pending
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

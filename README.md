@@ -56,9 +56,10 @@ into third-harmonic distortion (doc/design_review.rst, S1).
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/sorrel.toml` at commit ab089db, on the schematic
-netlists with estimated wire loads (no block is drawn yet). Each is the worst over the corners listed in the
-specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at each slow corner.
+All figures below come from one run of `.ci/run` (which runs `signoff run signoff/sorrel.toml`) in a clean clone at
+commit 7f168fb, on the schematic netlists with estimated wire loads (no block is drawn yet). Each is the worst over
+the corners listed in the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at
+each slow corner.
 
 | Figure | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -90,13 +91,15 @@ Bit density at tt_1v80_27 from the same run (`make typ` runs the same three simu
 | 0 V | 0.50000 | 0.000% FS | 3.403 uA | -3.283 uA |
 | +0.3 V | 0.75340 | 0.679% FS | 3.412 uA | -3.276 uA |
 
-The error at +-0.3 V is mostly the fixed droop of the references. Each reference gives (Cd1 + Cd2) x 0.3 V a
-cycle, about 3.4 uA, through the 1 kOhm source, so the reference reads about 0.6% low. The triangular window over
-160 bits adds up to 0.11%. The reference currents at the three inputs agree within 0.3% at every corner, which
-shows that the charge drawn from each reference does not follow the input.
+The error at +-0.3 V is mostly the fixed droop of the references. Each reference pin gives (Cd1 + Cd2) x 0.3 V a
+cycle plus switch charge, about 3.4 uA, through its 1 kOhm source, so the differential reference reads about 1.1%
+low and a +-0.3 V input comes out about 0.56% of full scale high. The triangular window over 160 bits adds up to
+0.11%. At each corner the reference currents at the three DC inputs agree within 0.6%, so the charge drawn from each
+reference does not follow a DC input.
 
-One whole `signoff run` took 20 minutes 40 seconds on 8 cores (131 CPU minutes). A typical mod run takes about
-3.7 minutes and the slowest (ff_1v98_m40) about 7.5, so the mod bench has a time-out of 15 minutes.
+That `.ci/run` took 16 minutes 20 seconds on 8 cores (111 CPU minutes), almost all of it in `signoff run`. A typical
+mod run takes about 3.7 minutes and the slowest (ff_1v98_m40) about 7.5, so the mod bench has a time-out of 15
+minutes.
 
 ## Using it
 

@@ -169,20 +169,3 @@ def slew_time(time, values, start, end, share=0.1):
     inside = (time >= start) & (time <= end)
     near = np.nonzero(np.abs(values[inside] - final) < share * abs(final - initial))[0]
     return float(time[inside][near[0]] - start)
-
-
-def bits_from_waveform(time, values, first, count, period=PERIOD, level=None):
-    """Logic levels of a waveform sampled once a period, from the instant `first`."""
-    instants = first + period * np.arange(count)
-    sampled = sample(time, values, instants)
-    if level is None:
-        level = (np.max(values) + np.min(values)) / 2
-    return (sampled > level).astype(int)
-
-
-def worst(values, key=abs):
-    """The value farthest from zero by `key`, whatever the order."""
-    values = list(values)
-    if not values:
-        raise MeasureError("no values")
-    return max(values, key=key)

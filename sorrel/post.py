@@ -16,27 +16,14 @@ def run_folder():
     return folder
 
 
-def load(args):
-    path = args.file if os.path.isabs(args.file) else os.path.join(run_folder(), args.file)
-    waves = measure.read_wrdata(path)
-    return waves["time"], measure.column(waves, args.column[0])
-
-
 def rings(args):
     if len(args.column) != len(args.start):
         raise measure.MeasureError("give one --start for each --column")
-    path = args.file if os.path.isabs(args.file) else os.path.join(run_folder(), args.file)
-    waves = measure.read_wrdata(path)
+    waves = measure.read_wrdata(os.path.join(run_folder(), args.file))
     counts = [measure.count_rings(waves["time"], measure.column(waves, name), start, args.threshold,
                                   args.every, args.offset)
               for name, start in zip(args.column, args.start)]
     print(f"{args.name} = {max(counts)}")
-
-
-def settle(args):
-    time, values = load(args)
-    seconds, step = measure.settle_time(time, values, args.start, args.end, args.tolerance)
-    print(f"{args.name} = {seconds * 1e9:.3f}")
 
 
 def overlap(time, first, second, level):
@@ -152,21 +139,14 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     ring = commands.add_parser("rings", help="crossings of the final value after a disturbance")
-    settling = commands.add_parser("settle", help="settling time of a step, in ns")
-    for sub in (ring, settling):
-        sub.add_argument("--name", required=True)
-        sub.add_argument("--file", required=True)
+    ring.add_argument("--name", required=True)
+    ring.add_argument("--file", required=True)
     ring.add_argument("--column", action="append", required=True, help="repeat for the worst of several")
     ring.add_argument("--start", type=float, action="append", required=True, help="one for each --column")
-    settling.add_argument("--column", nargs=1, required=True)
-    settling.add_argument("--start", type=float, required=True)
     ring.add_argument("--threshold", type=float, default=1e-3)
     ring.add_argument("--every", type=float)
     ring.add_argument("--offset", type=float, default=0.0)
     ring.set_defaults(action=rings)
-    settling.add_argument("--end", type=float, required=True)
-    settling.add_argument("--tolerance", type=float, default=1e-3)
-    settling.set_defaults(action=settle)
 
     dens = commands.add_parser("density", help="DC input as bit density")
     steps = commands.add_parser("step", help="settling, slew and boost ringing of an integrator step")

@@ -121,38 +121,6 @@ def test_settle_without_step_fails():
         measure.settle_time(time, np.ones(11), 0, 1e-7)
 
 
-# bits from a waveform
-
-def test_bits_sampled_on_the_right_edge():
-    time = np.linspace(0, 10 * measure.PERIOD, 10001)
-    pattern = np.array([1, 0, 0, 1, 1, 0, 1, 0, 1, 1])
-    values = 1.8 * pattern[np.minimum((time / measure.PERIOD).astype(int), 9)]
-    bits = measure.bits_from_waveform(time, values, 0.5 * measure.PERIOD, 10, level=0.9)
-    assert list(bits) == list(pattern)
-
-
-def test_bits_outside_waveform_fail():
-    time = np.linspace(0, 1e-6, 11)
-    with pytest.raises(measure.MeasureError, match="outside"):
-        measure.bits_from_waveform(time, time, 0.5e-6, 10)
-
-
-# worst
-
-def test_worst_in_both_orders():
-    assert measure.worst([0.2, -0.7]) == -0.7
-    assert measure.worst([-0.7, 0.2]) == -0.7
-    assert measure.worst([0.7, -0.2]) == 0.7
-    assert measure.worst([-0.2, 0.7]) == 0.7
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.worst([])
-
-
-# files
-
 def write(path, text):
     path.write_text(text)
     return str(path)
@@ -375,3 +343,32 @@ def test_post_rings_needs_a_start_for_each_column(tmp_path, monkeypatch, capsys)
                       "--start", "0"])
     assert code == 1
     assert "one --start" in capsys.readouterr().err
+
+
+def test_step_boost_count_starts_after_the_edge_kick(tmp_path, monkeypatch, capsys):
+    period = measure.PERIOD
+    time = np.linspace(0, 2 * period, 40001)
+    into = (time % period) - 0.5 * period
+    phase = np.where(into > 0, 1.8, 0.0)
+    delayed = np.where(into > 5e-9, 1.8, 0.0)
+    after = np.maximum(into - 5e-9, 0)
+    # the edge first kicks the node through its final value, then the loop's own excursion peaks and decays
+    kick = np.where((after > 0) & (after < 1e-9), -0.03 * np.sin(np.pi * after / 1e-9), 0)
+    response = 0.06 * (after / 2e-9) * np.exp(1 - after / 2e-9)
+    boost = 0.85 + np.where(into > 5e-9, response + kick, 0.015)
+    settled = np.where(into > 0, 1 - np.exp(-np.maximum(into, 0) / 5e-9), 0)
+    level = np.where(time < period, settled * 0.5, 0.5 - settled * 0.5)
+    lines = ["time v(y1p) v(y1n) v(p2) v(p2d) v(boost)"]
+    lines += [f"{t:.7e} {0.9 + a / 2:.7f} {0.9 - a / 2:.7f} {b:.1f} {c:.1f} {d:.6f}"
+              for t, a, b, c, d in zip(time, level, phase, delayed, boost)]
+    (tmp_path / "step.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    base = ["step", "--file", "step.txt", "--clock", "v(p2)", "--vdd", "1.8", "--positive", "v(y1p)",
+            "--negative", "v(y1n)", "--boost", "v(boost)"]
+    assert post.main(base + ["--last-edge", "v(p2d)"]) == 0
+    with_edge = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert with_edge["boost_rings"] == "0"
+    edge = period * 1.5 + 4.9e-9
+    assert measure.count_rings(time, boost, edge, end=2 * period - 1e-9) == 2
+    assert post.main(base + ["--last-edge", "v(missing)"]) == 1
+    assert "no column" in capsys.readouterr().err

@@ -33,9 +33,8 @@ Cdout dout 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(xdut.p2) v(xdut.sp) v(xdut.sn) i(vdd) i(vrefp) i(vrefn) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+save v(dout) v(xdut.p2) v(xdut.sp) v(xdut.sn) i(vdd) i(vrefp) i(vrefn)
 tran 0.5n 34u uic
 wrdata mod.txt v(dout) v(xdut.p2) v(xdut.sp) v(xdut.sn) i(vdd) i(vrefp) i(vrefn)
-wrdata states.txt v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .endc
 .end

@@ -21,39 +21,6 @@ signals normalized to the 0.6 V differential reference:
     vrefp vrefn vcm -> stage1 and stage2
     bias -> ib1 to ota1, ib2 to ota2, vocm to both
 
-## Blocks
-
-Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
-
-| Block | File | Contents |
-|---|---|---|
-| ota1 | `ip/ota1.spice` | PMOS LVT input pair, folded cascode, FAn and FAp boost amplifiers with level shifters (once per side), switched-capacitor CMFB, Cf1 = 3 pF per side |
-| ota2 | `ip/ota2.spice` | the same folded cascode without boosting, its own CMFB, Cf2 = 0.5 pF per side |
-| quant | `ip/quant.spice` | StrongARM latch with NMOS input, buffers and an SR latch |
-| bias | `ip/bias.spice` | constant-gm beta multiplier with a self-disabling start-up, 10 uA into each OTA, vocm = vdd/2 from a poly divider |
-| clkgen | `ip/clkgen.spice` | non-overlapping phases, delayed phases, the short drive, the comparator clock and the reference selects |
-| tgate | `ip/tgate.spice`, `ip/tgate_lvt.spice` | transmission gates, standard and LVT |
-| stage1 | `ip/stage1.spice` | Cs1 = Cd1 = 1.5 pF per side, bottom-plate sampling and short, ota1 |
-| stage2 | `ip/stage2.spice` | Cs2 = Cd2 = 0.25 pF per side, ota2 |
-| sorrel | `ip/sorrel.spice` | the top level (vdd vss vinp vinn vrefp vrefn vcm clk dout) |
-
-The first integrator has DAC capacitors of its own, reset to vcm in phase 1, so each reference gives the same
-charge every cycle whatever the input. A capacitor shared by the input and the DAC draws a charge that follows
-vin when ota1 has not settled at the end of the bottom-plate short, and the bench's 1 kOhm and 1 nF turn that
-into third-harmonic distortion (doc/design_review.rst, S1).
-
-## Pins and levels
-
-| Pin | Level | Source in the benches |
-|---|---|---|
-| vdd | 1.8 V, 1.62 to 1.98 V | supply |
-| vss | 0 V | |
-| vinp, vinn | 0.3 V +- vin/2, full scale +-0.6 V differential | 1 kOhm each |
-| vrefp, vrefn | 0.6 V and 0 V | 1 kOhm, 1 nF to vss at each pin |
-| vcm | 0.3 V | 1 kOhm |
-| clk | 6.144 MHz square, 1 ns edges | 1 kOhm |
-| dout | the bit, steady through phase 2 | 20 fF load |
-
 ## Results
 
 All figures below come from one run of `.ci/run` (which runs `signoff run signoff/sorrel.toml`) in a clean clone at
@@ -100,6 +67,39 @@ reference does not follow a DC input.
 That `.ci/run` took 16 minutes 20 seconds on 8 cores (111 CPU minutes), almost all of it in `signoff run`. A typical
 mod run takes about 3.7 minutes and the slowest (ff_1v98_m40) about 7.5, so the mod bench has a time-out of 15
 minutes.
+
+## Blocks
+
+Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
+
+| Block | File | Contents |
+|---|---|---|
+| ota1 | `ip/ota1.spice` | PMOS LVT input pair, folded cascode, FAn and FAp boost amplifiers with level shifters (once per side), switched-capacitor CMFB, Cf1 = 3 pF per side |
+| ota2 | `ip/ota2.spice` | the same folded cascode without boosting, its own CMFB, Cf2 = 0.5 pF per side |
+| quant | `ip/quant.spice` | StrongARM latch with NMOS input, buffers and an SR latch |
+| bias | `ip/bias.spice` | constant-gm beta multiplier with a self-disabling start-up, 10 uA into each OTA, vocm = vdd/2 from a poly divider |
+| clkgen | `ip/clkgen.spice` | non-overlapping phases, delayed phases, the short drive, the comparator clock and the reference selects |
+| tgate | `ip/tgate.spice`, `ip/tgate_lvt.spice` | transmission gates, standard and LVT |
+| stage1 | `ip/stage1.spice` | Cs1 = Cd1 = 1.5 pF per side, bottom-plate sampling and short, ota1 |
+| stage2 | `ip/stage2.spice` | Cs2 = Cd2 = 0.25 pF per side, ota2 |
+| sorrel | `ip/sorrel.spice` | the top level (vdd vss vinp vinn vrefp vrefn vcm clk dout) |
+
+The first integrator has DAC capacitors of its own, reset to vcm in phase 1, so each reference gives the same
+charge every cycle whatever the input. A capacitor shared by the input and the DAC draws a charge that follows
+vin when ota1 has not settled at the end of the bottom-plate short, and the bench's 1 kOhm and 1 nF turn that
+into third-harmonic distortion (doc/design_review.rst, S1).
+
+## Pins and levels
+
+| Pin | Level | Source in the benches |
+|---|---|---|
+| vdd | 1.8 V, 1.62 to 1.98 V | supply |
+| vss | 0 V | |
+| vinp, vinn | 0.3 V +- vin/2, full scale +-0.6 V differential | 1 kOhm each |
+| vrefp, vrefn | 0.6 V and 0 V | 1 kOhm, 1 nF to vss at each pin |
+| vcm | 0.3 V | 1 kOhm |
+| clk | 6.144 MHz square, 1 ns edges | 1 kOhm |
+| dout | the bit, steady through phase 2 | 20 fF load |
 
 ## Using it
 

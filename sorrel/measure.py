@@ -168,4 +168,6 @@ def slew_time(time, values, start, end, share=0.1):
         raise MeasureError("no step between start and end")
     inside = (time >= start) & (time <= end)
     near = np.nonzero(np.abs(values[inside] - final) < share * abs(final - initial))[0]
+    if near.size == 0:
+        return float(end - start)
     return float(time[inside][near[0]] - start)

@@ -53,6 +53,12 @@ def supply_level(args):
     return supply
 
 
+def phases(args, waves, supply):
+    """High pulses of the --clock column that start after --after."""
+    clock = measure.column(waves, args.clock)
+    return [pulse for pulse in measure.high_intervals(waves["time"], clock, supply / 2) if pulse[0] >= args.after]
+
+
 def density(args):
     waves = measure.read_wrdata(os.path.join(run_folder(), args.file))
     time = waves["time"]
@@ -63,8 +69,7 @@ def density(args):
             raise measure.MeasureError("no input level: give --vin or set SIGNOFF_VIN")
         vin = float(text)
     supply = supply_level(args)
-    pulses = [pulse for pulse in measure.high_intervals(time, measure.column(waves, args.clock),
-                                                        supply / 2) if pulse[0] >= args.after]
+    pulses = phases(args, waves, supply)
     needed = args.settle + args.count
     if len(pulses) < needed:
         raise measure.MeasureError(f"{len(pulses)} bit periods after {args.after:g} s, need {needed}")
@@ -96,8 +101,7 @@ def step(args):
     time = waves["time"]
     supply = supply_level(args)
     output = measure.column(waves, args.positive) - measure.column(waves, args.negative)
-    pulses = [pulse for pulse in measure.high_intervals(time, measure.column(waves, args.clock),
-                                                        supply / 2) if pulse[0] >= args.after]
+    pulses = phases(args, waves, supply)
     if len(pulses) < 2:
         raise measure.MeasureError(f"{len(pulses)} integrating phases after {args.after:g} s, need 2")
     settles, slews, steps, rings = [], [], [], []
@@ -169,7 +173,8 @@ def main(argv=None):
     steps.add_argument("--boost", nargs="*", default=[])
     steps.add_argument("--last-edge", help="column of the clock whose rising edge ends the disturbance")
     steps.add_argument("--tolerance", type=float, default=1e-3)
-    steps.add_argument("--guard", type=float, default=1e-9, help="end the window this long before the phase ends, s")
+    steps.add_argument("--guard", type=float, default=1e-9,
+                       help="end the window this long before the phase ends, s")
     steps.add_argument("--threshold", type=float, default=1e-3)
     steps.set_defaults(action=step)
 

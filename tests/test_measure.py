@@ -237,6 +237,14 @@ def test_slew_of_ramp_then_exponential():
     assert measure.slew_time(time, linear, 0, 100e-9) == pytest.approx(6e-9 * np.log(10), rel=0.01)
 
 
+def test_slew_of_a_late_jump_is_nearly_the_whole_window():
+    time = np.linspace(0, 100e-9, 1001)
+    values = np.where(time < 99e-9, 0.0, 1.0)
+    assert measure.slew_time(time, values, 0, 100e-9) == pytest.approx(99e-9, abs=0.2e-9)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        measure.slew_time(time, np.ones(1001), 0, 100e-9)
+
+
 def step_file(path, tau_up, tau_down, ring=0.0):
     period = measure.PERIOD
     time = np.linspace(0, 3 * period, 30001)

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it.
-Each finding below was fixed in the plan before design work started, or is fixed in the design. The last column names
-the bench figure or run that covers it.
+The first reading's findings were fixed in the plan before design work started. The second reading's cases were
+found by reading alone, nothing simulated, and each is fixed in the design or, for a part not built yet (S2), kept
+as a rule in signoff/pending. The last column names the bench figure or run that covers each one.
 
 First reading
 -------------

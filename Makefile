@@ -3,7 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEED ?= 7
 INPUTS := -0.3,0,0.3
 
-.PHONY: typ corners mc layout pex sndr datasheet test
+CROSSINGS := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh
+CROSSING_BENCHES := bias clkgen quant ota2 ota1 noise refcharge step
+
+.PHONY: typ corners mc crossings layout pex sndr datasheet test
 
 # signoff sim exits non-zero while the model's match_pct row of the same bench is not measured, so these
 # targets check instead that every run printed its density.
@@ -22,6 +25,16 @@ mc:
 	for corner in ss_1v62_m40 ss_1v62_85; do \
 	  signoff sim $(CONFIG) ota1 --corner $$corner --samples 30 --seed $(SEED) || exit 1; \
 	done
+
+# The crossings of the ranges run outside CI. Every bench runs even when an earlier one misses a row, and
+# the target fails at the end if any did.
+crossings:
+	@mkdir -p build
+	@rm -f build/crossings.log
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  bash -o pipefail -c "signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 \
+	    | tee -a build/crossings.log" || status=1; \
+	done; exit $$status
 
 layout pex sndr datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

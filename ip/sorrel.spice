@@ -2,10 +2,11 @@
 .subckt sorrel vdd vss vinp vinn vrefp vrefn vcm clk dout
 
 Xbias vdd vss ib1 ib2 vocm bias
-Xclk vdd vss clk q p1 p1b p1d p1db p2 p2b p2d p2db ps psb ck sp spb sn snb clkgen
+Xclk vdd vss clk q p1 p1b p1d p1db p2 p2b p2d p2db ps psb pc pcb pd pdb ck sp spb sn snb clkgen
 
-Xint1 vdd vss vinp vinn vrefp vrefn vcm ib1 vocm p1 p1b p1d p1db p2 p2b ps psb sp spb sn snb y1p y1n stage1
-Xint2 vdd vss y1p y1n vrefp vrefn vcm ib2 vocm p1 p1b p1d p1db p2 p2b ps psb sp spb sn snb y2p y2n stage2
+Xint1 vdd vss vinp vinn vrefp vrefn vcm ib1 vocm p1 p1b p1d p1db p2 p2b ps psb sp spb sn snb pc pcb pd pdb
++ y1p y1n stage1
+Xint2 vdd vss y1p y1n vrefp vrefn vcm ib2 vocm p1 p1b p1d p1db p2 p2b sp spb sn snb y2p y2n stage2
 Xquant vdd vss y2p y2n ck q qb quant
 
 * output buffer, so that the pin load stays off the latch

@@ -1,7 +1,7 @@
 * second integrator: sampling and DAC capacitors around ota2
 .include tgate.spice
 .include tgate_lvt.spice
-.subckt stage2 vdd vss inp inn vrefp vrefn vcm ibias vocm p1 p1b p1d p1db p2 p2b ps psb sp spb sn snb
+.subckt stage2 vdd vss inp inn vrefp vrefn vcm ibias vocm p1 p1b p1d p1db p2 p2b sp spb sn snb
 + outp outn
 
 * input capacitors, sampling the first integrator at vdd/2
@@ -9,7 +9,7 @@ XCsp topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2 0.25 pF: noise s
 XCsn topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2 0.25 pF
 Xsinp inp botp p1d p1db vdd vss tgate_lvt
 Xsinn inn botn p1d p1db vdd vss tgate_lvt
-Xshort botp botn ps psb vdd vss tgate_lvt
+Xshort botp botn p2 p2b vdd vss tgate_lvt $ the whole of phase 2, since Cs2 has no DAC duty
 
 * DAC capacitors
 XCdp topp dacp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cd2 = Cs2

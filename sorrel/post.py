@@ -96,46 +96,114 @@ def density(args):
         print(f"power_mw = {power * 1e3:.4f}")
 
 
+def rings_after_peak(time, values, start, end, threshold):
+    """Crossings of the value at `end`, counted from the largest excursion after `start`, so that a switch
+    edge's own feedthrough is not taken for ringing."""
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no samples between {start:.4g} and {end:.4g} s")
+    deviation = np.abs(values[inside] - measure.sample(time, values, [end])[0])
+    peak = time[inside][np.argmax(deviation)]
+    return measure.count_rings(time, values, peak, threshold, end=end)
+
+
+def first_edge(time, values, level, start, end, rising=None):
+    """First crossing of level between start and end (rising, falling or either), or None."""
+    above = values > level
+    inside = np.nonzero((time[1:] > start) & (time[1:] <= end) & (above[1:] != above[:-1]))[0]
+    for index in inside:
+        if rising is None or bool(above[index + 1]) == rising:
+            before, after = values[index] - level, values[index + 1] - level
+            return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+    return None
+
+
+def short_residual(time, summing, rise, opening, end):
+    """Share of the summing nodes' jump still left when the short opens."""
+    final = measure.sample(time, summing, [end])[0]
+    inside = (time >= rise) & (time <= opening)
+    jump = np.max(np.abs(summing[inside] - final))
+    if jump == 0:
+        raise measure.MeasureError(f"no jump on the summing nodes after {rise:.4g} s")
+    return abs(measure.sample(time, summing, [opening])[0] - final) / jump
+
+
 def step(args):
     waves = measure.read_wrdata(os.path.join(run_folder(), args.file))
     time = waves["time"]
     supply = supply_level(args)
     output = measure.column(waves, args.positive) - measure.column(waves, args.negative)
-    pulses = phases(args, waves, supply)
-    if len(pulses) < 2:
-        raise measure.MeasureError(f"{len(pulses)} integrating phases after {args.after:g} s, need 2")
-    settles, slews, steps, rings = [], [], [], []
-    for rise, fall in pulses[:2]:
+    common = (measure.column(waves, args.positive) + measure.column(waves, args.negative)) / 2
+    boosts = [measure.column(waves, name) for name in args.boost]
+    clock = measure.column(waves, args.clock)
+    pulses = measure.high_intervals(time, clock, supply / 2)
+    main = [pulse for pulse in pulses if pulse[0] >= args.after][:args.count]
+    if len(main) < args.count:
+        raise measure.MeasureError(f"{len(main)} integrating phases after {args.after:g} s, need {args.count}")
+    edge = []
+    if args.edge_after is not None:
+        edge = [pulse for pulse in pulses if pulse[0] >= args.edge_after][:args.edge_count]
+        if len(edge) < args.edge_count:
+            raise measure.MeasureError(
+                f"{len(edge)} integrating phases after {args.edge_after:g} s, need {args.edge_count}")
+    if args.short and not (args.sum_positive and args.sum_negative):
+        raise measure.MeasureError("--short needs --sum-positive and --sum-negative")
+    summing = (measure.column(waves, args.sum_positive) - measure.column(waves, args.sum_negative)
+               if args.short else None)
+
+    settles, slews, steps, edge_settles, residuals, rings, cm_rings = [], [], [], [], [], [], []
+    for rise, fall in main + edge:
         # end before the phase's falling edge, whose switch charge would count as unsettled
-        fall -= args.guard
-        seconds, size = measure.settle_time(time, output, rise, fall, args.tolerance)
-        settles.append(seconds)
-        steps.append(size)
-        slews.append(measure.slew_time(time, output, rise, fall))
-        # the step's last switch edge is the delayed phase that connects the references
+        end = fall - args.guard
+        seconds, size = measure.settle_time(time, output, rise, end, args.tolerance)
+        final = measure.sample(time, output, [end])[0]
+        if (rise, fall) in main:
+            settles.append(seconds)
+            steps.append(size)
+            slews.append(measure.slew_time(time, output, rise, end))
+        elif final >= args.edge_level:
+            edge_settles.append(seconds)
+
+        # disturbances: the delayed phase that connects the references, then the chop edge after the phase
         settled_from = rise
         if args.last_edge:
-            edges = [start for start, _ in measure.high_intervals(time, measure.column(waves, args.last_edge),
-                                                                   supply / 2) if rise <= start < fall]
-            if not edges:
+            settled_from = first_edge(time, measure.column(waves, args.last_edge), supply / 2, rise, fall, True)
+            if settled_from is None:
                 raise measure.MeasureError(f"no rising edge of {args.last_edge} in the phase at {rise:.4g} s")
-            settled_from = edges[0]
-        # count from the largest excursion after that edge, so that the edge's own feedthrough is not
-        # taken for ringing
-        for name in args.boost:
-            values = measure.column(waves, name)
-            inside = (time >= settled_from) & (time <= fall)
-            deviation = np.abs(values[inside] - measure.sample(time, values, [fall])[0])
-            peak = time[inside][np.argmax(deviation)]
-            rings.append(measure.count_rings(time, values, peak, args.threshold, end=fall))
-    if steps[0] * steps[1] >= 0:
-        raise measure.MeasureError(f"steps of {steps[0]:.3f} and {steps[1]:.3f} V do not go up and down")
+        windows = [(settled_from, end)]
+        if args.chop:
+            following = first_edge(time, clock, supply / 2, fall, time[-1], True)
+            if following is None:
+                raise measure.MeasureError(f"no integrating phase after the one at {rise:.4g} s")
+            toggle = first_edge(time, measure.column(waves, args.chop), supply / 2, fall, following)
+            if toggle is None:
+                raise measure.MeasureError(f"no edge of {args.chop} between {fall:.4g} and {following:.4g} s")
+            windows.append((toggle, following - args.guard))
+        for start, stop in windows:
+            rings += [rings_after_peak(time, values, start, stop, args.threshold) for values in boosts]
+            cm_rings.append(rings_after_peak(time, common, start, stop, args.threshold))
+
+        if args.short:
+            opening = first_edge(time, measure.column(waves, args.short), supply / 2, rise, fall, False)
+            if opening is None:
+                raise measure.MeasureError(f"no falling edge of {args.short} in the phase at {rise:.4g} s")
+            residuals.append(short_residual(time, summing, rise, opening, end))
+
+    if min(steps) >= 0 or max(steps) <= 0:
+        raise measure.MeasureError(f"steps of {min(steps):.3f} to {max(steps):.3f} V do not go up and down")
     print(f"settle_ns = {max(settles) * 1e9:.3f}")
     print(f"slew_ns = {max(slews) * 1e9:.3f}")
     print(f"step_up_v = {max(steps):.4f}")
     print(f"step_down_v = {min(steps):.4f}")
+    if edge:
+        if not edge_settles:
+            raise measure.MeasureError(f"no step after {args.edge_after:g} s ends above {args.edge_level} V")
+        print(f"settle_edge_ns = {max(edge_settles) * 1e9:.3f}")
+    if args.short:
+        print(f"short_residual_pct = {max(residuals) * 100:.3f}")
     if args.boost:
         print(f"boost_rings = {max(rings)}")
+    print(f"cm_rings = {max(cm_rings)}")
 
 
 def main(argv=None):
@@ -168,6 +236,14 @@ def main(argv=None):
     dens.add_argument("--reference", nargs=3, action="append", default=[],
                       metavar=("LABEL", "COLUMN", "VOLTS"), help="a reference source: its current and level")
     dens.set_defaults(action=density)
+    steps.add_argument("--count", type=int, default=2, help="steps counted after --after")
+    steps.add_argument("--edge-after", type=float, help="steps after this, s, that end near the swing's edge")
+    steps.add_argument("--edge-count", type=int, default=2)
+    steps.add_argument("--edge-level", type=float, default=0.7, help="an edge step ends at or above this, V")
+    steps.add_argument("--short", help="column of the bottom-plate short, whose falling edge is read")
+    steps.add_argument("--sum-positive")
+    steps.add_argument("--sum-negative")
+    steps.add_argument("--chop", help="column of a chop phase; rings are also counted after its edge")
     steps.add_argument("--positive", required=True)
     steps.add_argument("--negative", required=True)
     steps.add_argument("--boost", nargs="*", default=[])

@@ -380,3 +380,95 @@ def test_step_boost_count_starts_after_the_edge_kick(tmp_path, monkeypatch, caps
     assert measure.count_rings(time, boost, edge, end=2 * period - 1e-9) == 2
     assert post.main(base + ["--last-edge", "v(missing)"]) == 1
     assert "no column" in capsys.readouterr().err
+
+
+def cycles_file(path, levels, taus, summing_tau=4e-9, ring_after_chop=0.0, common_ring=0.0):
+    """Integrator output stepping from levels[c] to levels[c + 1] in the phase 2 of cycle c (the second half
+    of each period), with the short opening 15 ns into phase 2 and the chop phase toggling 2 ns after the
+    phase ends."""
+    period = measure.PERIOD
+    count = len(levels) - 1
+    time = np.linspace(0, (count + 0.7) * period, int((count + 0.7) * 4000) + 1)
+    cycle = np.minimum((time // period).astype(int), count - 1)
+    into = (time % period) - 0.5 * period
+    start = np.asarray(levels)[cycle]
+    target = np.asarray(levels)[cycle + 1]
+    tau = np.asarray(taus)[cycle]
+    settled = np.where(into > 0, 1 - np.exp(-np.maximum(into, 0) / tau), 0)
+    output = np.where(time < count * period, start + (target - start) * settled, levels[-1])
+    phase = np.where(into > 0, 1.8, 0.0)
+    delayed = np.where(into > 16e-9, 1.8, 0.0)
+    short = np.where((into > 0) & (into < 15e-9), 1.8, 0.0)
+    chop = np.where((time // period) % 2 == 0, 1.8, 0.0)
+    after_chop = np.where(into < 0, (time % period) - 2e-9, -1)
+    summing = np.where(into > 0, 0.1 * np.exp(-np.maximum(into, 0) / summing_tau), 0)
+    ringing = np.where(after_chop > 0, np.exp(-np.maximum(after_chop, 0) / 20e-9)
+                       * np.cos(2 * np.pi * 100e6 * after_chop), 0)
+    boost = 0.85 + ring_after_chop * ringing
+    common = 0.9 + common_ring * ringing
+    lines = ["time v(y1p) v(y1n) v(p2) v(p2d) v(ps) v(pc) v(sump) v(sumn) v(boost)"]
+    lines += [f"{t:.7e} {c + o / 2:.7f} {c - o / 2:.7f} {a:.1f} {b:.1f} {s:.1f} {h:.1f} {0.3 + v / 2:.7f} "
+              f"{0.3 - v / 2:.7f} {g:.6f}"
+              for t, o, c, a, b, s, h, v, g in zip(time, output, common, phase, delayed, short, chop, summing, boost)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_cycles(tmp_path, monkeypatch, capsys, extra=()):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["step", "--file", "step.txt", "--clock", "v(p2)", "--vdd", "1.8", "--positive", "v(y1p)",
+                      "--negative", "v(y1n)", "--boost", "v(boost)", "--last-edge", "v(p2d)", "--chop", "v(pc)",
+                      "--after", "0", "--count", "4", "--short", "v(ps)", "--sum-positive", "v(sump)",
+                      "--sum-negative", "v(sumn)", *extra])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    return code, figures, captured.err
+
+
+def test_step_residual_when_the_short_opens(tmp_path, monkeypatch, capsys):
+    levels = [0, 0.5, 0, -0.5, 0, 0.5]
+    cycles_file(tmp_path / "step.txt", levels, [5e-9] * 5, summing_tau=4e-9)
+    code, figures, _ = run_cycles(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(figures["short_residual_pct"]) == pytest.approx(100 * np.exp(-15 / 4), rel=0.05)
+    cycles_file(tmp_path / "step.txt", levels, [5e-9] * 5, summing_tau=2e-9)
+    code, figures, _ = run_cycles(tmp_path, monkeypatch, capsys)
+    assert float(figures["short_residual_pct"]) == pytest.approx(100 * np.exp(-15 / 2), rel=0.05)
+
+
+def test_step_settling_to_the_edge_is_its_own_figure(tmp_path, monkeypatch, capsys):
+    # four main steps, then 0 -> 0.3 -> 0.8 with a slower last step
+    levels = [0, 0.5, 0, -0.5, 0, 0.3, 0.8]
+    taus = [4e-9] * 5 + [8e-9]
+    cycles_file(tmp_path / "step.txt", levels, taus)
+    extra = ["--edge-after", str(4.4 * measure.PERIOD), "--edge-count", "2"]
+    code, figures, _ = run_cycles(tmp_path, monkeypatch, capsys, extra)
+    assert code == 0
+    assert float(figures["settle_ns"]) == pytest.approx(4e-9 * np.log(1000) * 1e9, rel=0.03)
+    assert float(figures["settle_edge_ns"]) == pytest.approx(8e-9 * np.log(1000) * 1e9, rel=0.03)
+    cycles_file(tmp_path / "step.txt", [0, 0.5, 0, -0.5, 0, 0.3, 0.6], taus)
+    code, _, error = run_cycles(tmp_path, monkeypatch, capsys, extra)
+    assert code == 1
+    assert "ends above 0.7 V" in error
+
+
+def test_step_counts_rings_after_the_chop_edge(tmp_path, monkeypatch, capsys):
+    levels = [0, 0.5, 0, -0.5, 0, 0.5]
+    cycles_file(tmp_path / "step.txt", levels, [4e-9] * 5)
+    code, quiet, _ = run_cycles(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert quiet["boost_rings"] == "0" and quiet["cm_rings"] == "0"
+    cycles_file(tmp_path / "step.txt", levels, [4e-9] * 5, ring_after_chop=0.02)
+    code, ringing, _ = run_cycles(tmp_path, monkeypatch, capsys)
+    assert int(ringing["boost_rings"]) >= 4 and ringing["cm_rings"] == "0"
+    cycles_file(tmp_path / "step.txt", levels, [4e-9] * 5, common_ring=0.02)
+    code, ringing, _ = run_cycles(tmp_path, monkeypatch, capsys)
+    assert int(ringing["cm_rings"]) >= 4 and ringing["boost_rings"] == "0"
+
+
+def test_step_short_needs_the_summing_nodes(tmp_path, monkeypatch, capsys):
+    cycles_file(tmp_path / "step.txt", [0, 0.5, 0, -0.5, 0, 0.5], [4e-9] * 5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["step", "--file", "step.txt", "--clock", "v(p2)", "--vdd", "1.8", "--positive", "v(y1p)",
+                      "--negative", "v(y1n)", "--after", "0", "--count", "4", "--short", "v(ps)"])
+    assert code == 1
+    assert "--sum-positive" in capsys.readouterr().err

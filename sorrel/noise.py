@@ -84,11 +84,11 @@ def read_values(path):
             continue
         name, equals, number = line.partition("=")
         try:
+            if not equals:
+                raise ValueError
             values[name.strip()] = float(number)
         except ValueError:
             raise MeasureError(f"{path}: bad line '{line.strip()}'") from None
-        if not equals:
-            raise MeasureError(f"{path}: bad line '{line.strip()}'")
     return values
 
 
@@ -105,8 +105,8 @@ def split_devices(vectors):
         raise MeasureError("no onoise_spectrum: the file is not the spectrum of a .noise run")
     keys = {}
     for name in vectors:
-        if name.startswith("onoise.") or (name.startswith("onoise_") and name != "onoise_spectrum"):
-            keys[name[len("onoise."):]] = vectors[name]
+        if name[:7] in ("onoise.", "onoise_") and name != "onoise_spectrum":
+            keys[name[7:]] = vectors[name]
     if not keys:
         raise MeasureError("no per-device noise vectors: run .noise with pts_per_summary")
 

@@ -238,3 +238,10 @@ def test_pattern_that_matches_nothing_fails():
 def test_capacitor_in_wrong_unit_fails():
     with pytest.raises(MeasureError):
         noise.kt_c_v2(85, 1.75)
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("cs1_f = 1.75e-12\ntemp_c 85\n")
+    with pytest.raises(MeasureError, match="bad line"):
+        noise.read_values(path)

@@ -231,7 +231,7 @@ def snr_db(total_v2):
 def budget(frequency, split, ota, chopped, temperature_c, cs1):
     """The noise lines of one chop state, in V2 in band, and each line's share by element.
 
-    The summing-node voltage sampled at the end of phase 2 reaches the input one to one through the shared
+    The Cs1 top-plate voltage sampled at the end of phase 2 reaches the input one to one through the shared
     Cs1, and it aliases to white noise up to half the sampling rate, so its in-band share is its variance
     over OSR. Chopped devices keep their flicker level at the chop frequency below it, and unchopped devices
     add their flicker in band as it is. Only elements inside the OTA instance count: the switches and

@@ -113,10 +113,13 @@ echo "temp_c = $&temperature" >> noise_values.txt
 let supply = v(vdd)
 set supply = "$&supply"
 
+* Cs1 carries away the charge of its top plate when the p2 switch opens, so the sampled noise is read
+* there, behind the switch, rather than on the summing nodes.
+
 * straight state
 let cm_error_mv = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
 echo "op_cm_error_mv = $&cm_error_mv"
-noise v(sump, sumn) vrefp dec 20 1 10g 1
+noise v(topp, topn) vrefp dec 20 1 10g 1
 setplot noise1
 write noise_straight.raw all
 
@@ -126,7 +129,7 @@ alter vcrossed dc = $supply
 op
 let cm_error_mv = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
 echo "op_cm_error_mv = $&cm_error_mv"
-noise v(sump, sumn) vrefp dec 20 1 10g 1
+noise v(topp, topn) vrefp dec 20 1 10g 1
 setplot noise3
 write noise_crossed.raw all
 .endc

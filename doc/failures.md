@@ -105,3 +105,18 @@ In the whole modulator, sp and sn were both above vdd/2 for 15 to 23 ps at ff_1v
 (with q from the bench) showed none. The comparator clock was taken from the p1 driver, so it could rise while the
 p2d gate of the selects was still falling, and the fast quantizer changed q inside that window. The comparator clock
 now follows p1d, and the overlap is 0 at every corner.
+
+## noise bench: .noise stopped at once
+
+ngspice refuses a .noise whose input source has no AC value. Vrefp now carries `ac 1`, which only names the
+input, since the bench reads the output spectrum alone.
+
+## noise tests: a band edge off by a decade passed
+
+The first tests compared integrals with `pytest.approx`, whose absolute tolerance of 1e-12 is larger than the
+in-band lines themselves (1e-11 to 1e-10 V2). They now use `abs=0`, and fail when a band edge moves by a decade.
+
+## noise script: 0.1% error on white noise
+
+Trapezoids in ln f put a 0.1% error on a white spectrum. Each step of the grid is now integrated as a power law
+between its two points, which is exact for white and 1/f noise.

@@ -54,6 +54,7 @@ XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF
 XMresetn timer start_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties Ctimer within 0.4 ns, so p2d falls soon after p2
 XMsense1n timed_n timer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum L and Wp/Wn 2.6 put the threshold within 3% of vdd/2 at every corner
 XMsense1p timed_n timer vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sets the threshold with the NMOS; twice the minimum for a quick decision
+XMsnapp timer timed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a tenth of resetn; pulls the timer to vdd once tripped, ending the slow crossing
 XMsense2n timed timed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the comparator's only load
 XMsense2p timed timed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS for equal edges
 XMsense3n hold_n timed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum L, the timer's own edge stays fast

@@ -51,8 +51,8 @@ XMstartp start_n set2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0
 XMchargep charge start_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm on, 1% of Rtimer
 XRtimer charge timer vss sky130_fd_pr__res_high_po w=0.69 l=207 $ about 98 kOhm, 16 ns of short at tt
 XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF
-XMresetn timer start_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties Ctimer within 0.4 ns, so p2d falls soon after p2
-XMsense1n timed_n timer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum L and Wp/Wn 2.6 put the threshold within 3% of vdd/2 at every corner
+XMresetn timer start_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the timer below the threshold within 0.4 ns at the slow corners
+XMsense1n timed_n timer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum L and Wp/Wn 2.6 keep the threshold within 0.03 vdd of vdd/2 at every corner
 XMsense1p timed_n timer vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sets the threshold with the NMOS; twice the minimum for a quick decision
 XMsnapp timer timed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a tenth of resetn; pulls the timer to vdd once tripped, ending the slow crossing
 XMsense2n timed timed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the comparator's only load

@@ -1,6 +1,9 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix.
+Each note gives what failed, its cause and the fix. The first group was met while the first cut was built, the
+second while the first integrator was redesigned around a shared Cs1 and a chopped ota1.
+
+# First cut
 
 ## quant: decisions followed the previous one
 
@@ -106,6 +109,8 @@ In the whole modulator, sp and sn were both above vdd/2 for 15 to 23 ps at ff_1v
 p2d gate of the selects was still falling, and the fast quantizer changed q inside that window. The comparator clock
 now follows p1d, and the overlap is 0 at every corner.
 
+# First integrator redesign
+
 ## noise bench: .noise stopped at once
 
 ngspice refuses a .noise whose input source has no AC value. Vrefp now carries `ac 1`, which only names the
@@ -120,3 +125,33 @@ in-band lines themselves (1e-11 to 1e-10 V2). They now use `abs=0`, and fail whe
 
 Trapezoids in ln f put a 0.1% error on a white spectrum. Each step of the grid is now integrated as a power law
 between its two points, which is exact for white and 1/f noise.
+
+## clkgen: gap and p2d lag lost with the timer
+
+The first RC-timed version gave a 0.77 ns gap and only 0.53 ns of p2d lag at tt. The delayed phase now ended as
+soon as the timer capacitor was emptied, whereas the first cut's slow delay chain had set that lag. Two L 1.8 um
+stages on the end-of-phase edge alone bring the gap back to at least 1.87 ns.
+
+## clkgen: slow comparator at ss_1v62_85
+
+A minimum inverter loaded by an L 1.8 um gate took 3.3 ns to decide, because the timer node crosses vdd/2 at only
+about 26 mV/ns there, and the short was 25.4 ns against 16.8 ns at tt. The comparator is now twice the minimum
+with a minimum inverter as its only load, the slow stages sit further down the chain, and a small PMOS snaps the
+timer node to vdd once it has tripped. The short is 22.4 ns at ss_1v62_85.
+
+## clkgen: demodulator overlap too short
+
+With the cross-coupled NANDs sensing the pd and pdb pins directly, the overlap was 0.24 ns at tt. Two L 0.7 um
+inverters in each sense path give 0.51 to 1.10 ns over the corners.
+
+## clkgen: p2 closed 0.09 ns after p1d opened
+
+Inherited from the first cut. At ff_1v98_m40, p2 (and now ps) rose only 0.09 ns after p1d fell through vdd/2,
+because the non-overlap latch sensed a node ahead of the p1d driver. The latch now senses the p1d and p2d pins,
+which leaves at least 0.33 and 0.42 ns.
+
+## clkgen bench: 14.5 s a run
+
+The chop phases and 36 separate load switches at a 0.1 ns step over 1 us took 14.5 s. Switches on the same phase
+are now lumped into one device of the same gate area and the run is 720 ns, about 10.5 s. A 0.2 ns step was
+tried and dropped, since it moved the edge time from 0.36 to 0.43 ns.

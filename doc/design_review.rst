@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it.
-The first reading's findings were fixed in the plan before design work started. The second reading's cases were
+The first reading's findings were fixed in the plan before design work started. The first cut was then read as
+netlists and waveforms, with short runs on copies of its fixtures, and the plan was revised (third table). The second reading's cases were
 found by reading alone, nothing simulated, and each is fixed in the design or, for a part not built yet (S2), kept
 as a rule in signoff/pending. The last column names the bench figure or run that covers each one.
 
@@ -113,3 +114,105 @@ Second reading
      - The bias bench also starts at full supply from the zero-current state. With the planted start-up fault
        this core stays dead after the 1 us ramp too, so both rows catch it here.
      - ``bias.iref_zero_ua``, row ``bias_startup_zero``; the fault ``tests/faults/bias_startup.patch``.
+
+Review of the first cut
+-----------------------
+
+F1 to F5 come from reading the first cut's netlists and waveforms and rerunning its gain sweeps. G1 to G4 come
+from an independent reading with short .op, .dc and .noise runs on copies of the ota1 fixture, and H1 to H5 from
+a reading of the revised plan (shared Cs1 with a long short, chopped ota1). The revision answers R1 and S1 again:
+Cs1 is shared by the input and the DAC once more, and the bottom-plate short now moves the input charge before
+either reference is connected, which ``ref_charge_spread`` gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss_1v62_m40 ota1 clipped at +-0.83 V differential, with 59 dB at +-0.7 V and 40 dB at the edge, while y1
+       peaks at 0.82 V at -6 dBFS. The ideal loop with that curve gives 66.7 dB SNDR.
+     - blocks SNDR at ss_1v62_m40
+     - Output stacks within 0.33 V of each rail and boost set points from same-type replicas (G2).
+     - Row ``ota1_gain_wide`` (``ota1.gain_wide_db`` at least 60 dB at every corner); the loop estimates in the
+       README.
+   * - F2
+     - int1_settle was 65.2 ns at ss_1v62_m40, where the constant-gm tail is lowest.
+     - blocks int1_settle
+     - Tail of at least 150 uA at ss_1v62_m40, and the short counted in the timeline.
+     - Row ``int1_settle`` at every corner; ``step.slew_ns`` printed beside it.
+   * - F3
+     - The step bench kept y1 within +-0.25 V, while in the modulator y1 works out to 0.8 V, where the cascodes
+       lose gain.
+     - hid slow settling near the edge
+     - A second step, 0.3 to 0.8 V differential, in both chop states.
+     - ``step.settle_edge_ns``, printed for the model.
+   * - F4
+     - Separate DAC capacitors doubled the first stage's kT/C, and the budget had no line for the folding sinks.
+     - blocks SNDR
+     - Cs1 shared again (G3), and a noise bench with a line for each source.
+     - The noise bench, row ``noise_snr``.
+   * - F5
+     - The bias block drew res_high_po at w = 1 um, which the PDK cannot draw.
+     - blocks drawing the bias
+     - Drawable widths: 1.41 um for the beta multiplier resistor, 0.69 um for the vocm divider, 0.69 um for the
+       short timer in clkgen.
+     - Netlist reading of ``ip/bias.spice`` and ``ip/clkgen.spice``; the bias bench at every corner.
+   * - G1
+     - ota1's input-referred flicker noise was 0.96 uV/rtHz at 1 kHz, nearly all from the NMOS folding sinks,
+       which alone would hold SNDR near 63 dB.
+     - blocks SNDR
+     - ota1 chopped at half the sampling rate: a modulator at the pair's gates, a demodulator at the folding nodes
+       after the sinks.
+     - The noise bench's ``chopped_flicker_v2`` line (the chopped devices' flicker at the chop frequency).
+   * - G2
+     - The boost level shifters each subtracted the Vgs of two opposite device types, so the set points drifted
+       by 0.17 V between the slow corners.
+     - blocks F1
+     - Each shifter is of the type of the node it holds, with its bias from a replica of its own type.
+     - ``ota1.gain_wide_db`` at every corner; the crossings (doc/corners.md).
+   * - G3
+     - ota1's sampled thermal noise was about 8.8e-10 V2 in band with separate DAC capacitors, 30 times its budget
+       line.
+     - blocks SNDR
+     - Cs1 shared by input and DAC, with the short held until the summing nodes recover, Cs1 = 1.75 pF.
+     - The noise bench's ``ota1_thermal_v2`` line; row ``ref_charge_spread``.
+   * - G4
+     - The settling budget left out the 8.2 ns that p2d lagged p2, and took too short a slew.
+     - blocks int1_settle
+     - The timeline counts the short, the reference step and linear settling, all from p2.
+     - Row ``int1_settle``, measured from p2.
+   * - H1
+     - The first cut's step at ss_1v62_m40 carried a slow component of about 2% with a 17 to 20 ns time constant.
+     - blocks int1_settle
+     - Cause and fix in doc/failures.md (ota1: slow tail in the first cut's step).
+     - Row ``int1_settle`` in both chop states.
+   * - H2
+     - With FAn sensing the sink side of the demodulator, the two boost amplifiers form a positive loop in the
+       crossed chop state and latch a cascode off.
+     - blocks every ota1 row in one chop state
+     - FAn senses the cascode-source side of the demodulator.
+     - Gain, phase margin and boost ringing in both chop states (``ota1`` and ``step`` benches).
+   * - H3
+     - Noise that enters after the demodulator is not chopped (top sources, PMOS cascodes, level-shifter bias).
+     - blocks SNDR
+     - Those devices are long and low in gm.
+     - The noise bench's ``unchopped_flicker_v2`` line, integrated over the band as it is.
+   * - H4
+     - With one chop phase and its complement, the demodulator's NMOS switches are both open for about 0.4 ns at
+       each toggle at ss_1v62_m40, and the sinks fall into triode.
+     - blocks the ringing rows
+     - The demodulator has its own overlapping phases pd and pdb, and the gate modulator stays break-before-make
+       on pc and pcb.
+     - Rows ``clk_demod_overlap`` and ``clk_chop_gap``; ``step.boost_rings`` and ``step.cm_rings`` also count after
+       the chop edge.
+   * - H5
+     - A noise factor below about 3.9 cannot be reached with 200 uA sinks at a 0.2 V folding node, so the noise and
+       DC margins both depend on Cs1.
+     - thin margin on SNDR or mod_dc
+     - Cs1 chosen from the noise and mod benches, 1.75 pF.
+     - Rows ``noise_snr`` and ``mod_dc`` at every corner.

@@ -178,12 +178,29 @@ def step(args):
             toggle = first_edge(time, measure.column(waves, args.chop), supply / 2, fall, following)
             if toggle is None:
                 raise measure.MeasureError(f"no edge of {args.chop} between {fall:.4g} and {following:.4g} s")
-            windows.append((toggle, following - args.guard))
+            # the window closes before the sampling phase ends, whose own edge is the next disturbance
+            stop = following
+            if args.chop_until:
+                closing = first_edge(time, measure.column(waves, args.chop_until), supply / 2, toggle, following,
+                                     False)
+                if closing is None:
+                    raise measure.MeasureError(
+                        f"no falling edge of {args.chop_until} between {toggle:.4g} and {following:.4g} s")
+                stop = closing
+            # phase 1 opens with more edges after the toggle, so the count starts after the last of them
+            begin = toggle
+            if args.chop_from:
+                begin = first_edge(time, measure.column(waves, args.chop_from), supply / 2, toggle, stop, True)
+                if begin is None:
+                    raise measure.MeasureError(
+                        f"no rising edge of {args.chop_from} between {toggle:.4g} and {stop:.4g} s")
+            windows.append((begin, stop - args.guard))
         for start, stop in windows:
             rings += [rings_after_peak(time, values, start, stop, args.threshold) for values in boosts]
             cm_rings.append(rings_after_peak(time, common, start, stop, args.threshold))
 
-        if args.short:
+        # only the main steps move the input by a known amount; a zero input leaves the short no jump to read
+        if args.short and (rise, fall) in main:
             opening = first_edge(time, measure.column(waves, args.short), supply / 2, rise, fall, False)
             if opening is None:
                 raise measure.MeasureError(f"no falling edge of {args.short} in the phase at {rise:.4g} s")
@@ -244,6 +261,8 @@ def main(argv=None):
     steps.add_argument("--sum-positive")
     steps.add_argument("--sum-negative")
     steps.add_argument("--chop", help="column of a chop phase; rings are also counted after its edge")
+    steps.add_argument("--chop-until", help="column of the phase whose falling edge ends the window after the chop edge")
+    steps.add_argument("--chop-from", help="column of the phase whose rising edge after the chop edge starts that count")
     steps.add_argument("--positive", required=True)
     steps.add_argument("--negative", required=True)
     steps.add_argument("--boost", nargs="*", default=[])

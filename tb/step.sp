@@ -40,7 +40,7 @@ Xquant vdd 0 y2p y2n ck qload qbload quant
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(p2) v(p2d) v(ps) v(pc) v(xint1.xota.nboost_p)
+save v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(p1) v(p1d) v(p2) v(p2d) v(ps) v(pc) v(xint1.xota.nboost_p)
 + v(xint1.xota.nboost_n) v(xint1.xota.pboost_p) v(xint1.xota.pboost_n)
 * Start-up leaves y1 off centre by an amount that differs by corner, so the run stops after cycle 9, where
 * the pattern puts y1 at 0, and moves the inputs of cycles 10 and 11 to take the offset out.
@@ -59,7 +59,7 @@ resume
 alter vcorp dc = 0
 alter vcorn dc = 0
 resume
-wrdata step.txt v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(p2) v(p2d) v(ps) v(pc) v(xint1.xota.nboost_p)
+wrdata step.txt v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(p1) v(p1d) v(p2) v(p2d) v(ps) v(pc) v(xint1.xota.nboost_p)
 + v(xint1.xota.nboost_n) v(xint1.xota.pboost_p) v(xint1.xota.pboost_n)
 .endc
 .end

@@ -15,11 +15,12 @@ STEP_CYCLES = (
     + [(0.6, 1)]
 )
 
-# refcharge: decision patterns whose density matches each DC input, so y1 stays bounded
+# refcharge: decision patterns whose density matches each DC input, so y1 stays bounded. The first input
+# runs 24 cycles before it is measured, because ota1's output common mode is still settling until then.
 REFCHARGE_CYCLES = (
-    [(-0.3, 0), (-0.3, 0), (-0.3, 0), (-0.3, 1)] * 5
-    + [(0.0, 0), (0.0, 1)] * 6
-    + [(0.3, 1), (0.3, 1), (0.3, 1), (0.3, 0)] * 3
+    [(0.0, 0), (0.0, 1)] * 16
+    + [(-0.3, 1), (-0.3, 0), (-0.3, 0), (-0.3, 0)] * 3
+    + [(0.3, 0), (0.3, 1), (0.3, 1), (0.3, 1)] * 3
 )
 
 

@@ -382,7 +382,7 @@ def test_step_boost_count_starts_after_the_edge_kick(tmp_path, monkeypatch, caps
     assert "no column" in capsys.readouterr().err
 
 
-def cycles_file(path, levels, taus, summing_tau=4e-9, ring_after_chop=0.0, common_ring=0.0):
+def cycles_file(path, levels, taus, summing_tau=4e-9, ring_after_chop=0.0, common_ring=0.0, late_kick=0.0):
     """Integrator output stepping from levels[c] to levels[c + 1] in the phase 2 of cycle c (the second half
     of each period), with the short opening 15 ns into phase 2 and the chop phase toggling 2 ns after the
     phase ends."""
@@ -404,12 +404,18 @@ def cycles_file(path, levels, taus, summing_tau=4e-9, ring_after_chop=0.0, commo
     summing = np.where(into > 0, 0.1 * np.exp(-np.maximum(into, 0) / summing_tau), 0)
     ringing = np.where(after_chop > 0, np.exp(-np.maximum(after_chop, 0) / 20e-9)
                        * np.cos(2 * np.pi * 100e6 * after_chop), 0)
-    boost = 0.85 + ring_after_chop * ringing
+    # phase 1 falls 3 ns before phase 2 rises, and a late kick lands between the two
+    sampling = np.where(((time % period) > 1e-9) & ((time % period) < 0.5 * period - 3e-9), 1.8, 0.0)
+    after_fall = (time % period) - (0.5 * period - 2.5e-9)
+    kick = np.where((after_fall > 0) & (into < 0),
+                    np.exp(-np.maximum(after_fall, 0) / 1e-9) * np.sin(2 * np.pi * 2e9 * after_fall), 0)
+    boost = 0.85 + ring_after_chop * ringing + late_kick * kick
     common = 0.9 + common_ring * ringing
-    lines = ["time v(y1p) v(y1n) v(p2) v(p2d) v(ps) v(pc) v(sump) v(sumn) v(boost)"]
-    lines += [f"{t:.7e} {c + o / 2:.7f} {c - o / 2:.7f} {a:.1f} {b:.1f} {s:.1f} {h:.1f} {0.3 + v / 2:.7f} "
+    lines = ["time v(y1p) v(y1n) v(p1) v(p2) v(p2d) v(ps) v(pc) v(sump) v(sumn) v(boost)"]
+    lines += [f"{t:.7e} {c + o / 2:.7f} {c - o / 2:.7f} {e:.1f} {a:.1f} {b:.1f} {s:.1f} {h:.1f} {0.3 + v / 2:.7f} "
               f"{0.3 - v / 2:.7f} {g:.6f}"
-              for t, o, c, a, b, s, h, v, g in zip(time, output, common, phase, delayed, short, chop, summing, boost)]
+              for t, o, c, e, a, b, s, h, v, g in zip(time, output, common, sampling, phase, delayed, short, chop,
+                                                      summing, boost)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -472,3 +478,21 @@ def test_step_short_needs_the_summing_nodes(tmp_path, monkeypatch, capsys):
                       "--negative", "v(y1n)", "--after", "0", "--count", "4", "--short", "v(ps)"])
     assert code == 1
     assert "--sum-positive" in capsys.readouterr().err
+
+
+def test_step_window_after_the_chop_edge_closes_with_phase_one(tmp_path, monkeypatch, capsys):
+    cycles_file(tmp_path / "step.txt", [0, 0.5, 0, -0.5, 0, 0.5], [4e-9] * 5, late_kick=0.01)
+    code, open_ended, _ = run_cycles(tmp_path, monkeypatch, capsys)
+    assert code == 0 and int(open_ended["boost_rings"]) >= 2
+    code, closed, _ = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-until", "v(p1)"])
+    assert code == 0 and closed["boost_rings"] == "0"
+    code, _, error = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-until", "v(missing)"])
+    assert code == 1 and "no column" in error
+
+
+def test_step_count_after_the_chop_edge_can_start_at_a_later_phase(tmp_path, monkeypatch, capsys):
+    cycles_file(tmp_path / "step.txt", [0, 0.5, 0, -0.5, 0, 0.5], [4e-9] * 5, ring_after_chop=0.02)
+    code, figures, _ = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-from", "v(p1)", "--chop-until", "v(p1)"])
+    assert code == 0 and int(figures["boost_rings"]) >= 4
+    code, _, error = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-from", "v(p2d)", "--chop-until", "v(p1)"])
+    assert code == 1 and "no rising edge of v(p2d)" in error

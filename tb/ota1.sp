@@ -1,4 +1,4 @@
-* ota1 testbench: gain, loop gain in both phases, common-mode feedback in transient
+* ota1 testbench: gain, loop gain in both phases and both chop states, common-mode feedback in transient
 
 .include $ROOT/ip/tgate.spice
 .include $ROOT/ip/tgate_lvt.spice
@@ -33,14 +33,21 @@ Rp1b p1bs p1b 1k
 Rp2 p2s p2 1k
 Rp2b p2bs p2b 1k
 
-* device under test
-Xdut vdd 0 inp inn outp outn ibias vocm p1 p1b p2 p2b ota1
+* chop pins, static: Vchop at 0 gives the straight state (pc = pd = high), at 1 the crossed one
+Vchop chop 0 dc 0
+Bpc pcs 0 V = vdd * (1 - v(chop))
+Bpcb pcbs 0 V = vdd * v(chop)
+Rpc pcs pc 1k
+Rpcb pcbs pcb 1k
+Rpd pcs pd 1k
+Rpdb pcbs pdb 1k
 
-* sampling and DAC capacitors with their top-plate switches, bottom plates at vcm
-XCsp cap_p vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCdp cap_p vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCsn cap_n vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCdn cap_n vcm sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* device under test
+Xdut vdd 0 inp inn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb ota1
+
+* Cs1, shared by input and DAC, with its top-plate switches; bottom plates at vcm
+XCsp cap_p vcm sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
+XCsn cap_n vcm sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
 Xtvp cap_p vcm p1 p1b vdd 0 tgate
 Xtvn cap_n vcm p1 p1b vdd 0 tgate
 Xtsp cap_p sum_p p2 p2b vdd 0 tgate
@@ -64,8 +71,8 @@ Bnull offn 0 V = v(nullon) * (-30) * (v(outp) - v(outn)) + v(nullfix)
 
 * Cf1 sits inside the cell, so the loop runs move it out here: the control section zeroes the
 * cell's own pair and gives this copy its value, and swaps them back before the transient.
-XCfxp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
-XCfxn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73
+XCfxp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
+XCfxn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
 
 * second-integrator sampling load
 Xtop outp cs2_p p1 p1b vdd 0 tgate_lvt
@@ -92,76 +99,119 @@ Ikn 0 outn pwl(0 0 3540n 0 3541n 20u 3546n 20u 3547n 0 4280n 0 4281n 20u 4286n 2
 .control
 set num_threads=1
 save outp outn vocm inp inn sum_p sum_n offn dif
-
-op
-let op_cm_error_mv = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
-echo "op_cm_error_mv = $&op_cm_error_mv"
-let tmp_offset = v(offn)
-set offset = "$&tmp_offset"
-alter vnullon dc = 0
-alter vnullfix dc = $offset
-
-* gain against differential output
-* A coarse sweep finds the inputs that take the output to +-0.9 V (or its limits), and a
-* fine one spans them with 150 points.
-dc Vdiff -1m 1m 10u
-let vod = v(outp) - v(outn)
-let vin = v(dif)
-let below = vod lt -0.9
-let above = vod gt 0.9
-let tmp_in_lo = maximum(vin * below - 1 * (1 - below)) - 10e-6
-let tmp_in_hi = minimum(vin * above + 1 * (1 - above)) + 10e-6
-if tmp_in_lo lt -1e-3
-  let tmp_in_lo = -1e-3
-end
-if tmp_in_hi gt 1e-3
-  let tmp_in_hi = 1e-3
-end
-let tmp_step = (tmp_in_hi - tmp_in_lo) / 150
-dc Vdiff $&tmp_in_lo $&tmp_in_hi $&tmp_step
-let vod = v(outp) - v(outn)
-let gain = abs(deriv(vod))
-let narrow = abs(vod) le 0.4
-let wide = abs(vod) le 0.85
-let gain_db = db(minimum(gain * narrow + 1e12 * (1 - narrow)))
-let gain_wide_db = db(minimum(gain * wide + 1e12 * (1 - wide)))
-echo "gain_db = $&gain_db"
-echo "gain_wide_db = $&gain_wide_db"
-
-* loop gain, voltage injection at the OTA inputs
 let cf = @c.xdut.xcfp.c1[capacitance]
 set cfvalue = "$&cf"
-alter @c.xdut.xcfp.c1[capacitance] = 1e-18
-alter @c.xdut.xcfn.c1[capacitance] = 1e-18
-alter @c.xcfxp.c1[capacitance] = $cfvalue
-alter @c.xcfxn.c1[capacitance] = $cfvalue
+let op_cm_error_mv = 0
+let gain_db = 1e3
+let gain_wide_db = 1e3
+let pm_deg = 1e3
+set worst_sweep = none
 
-ac dec 20 1k 10g
-let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
-let loopdb = db(loop)
-let loopph = 180 / pi * cph(loop)
-meas ac tmp_fc2 when loopdb=0 fall=last
-meas ac tmp_ph2 find loopph at=tmp_fc2
-let pm_phase2_deg = 180 + tmp_ph2
-echo "pm_phase2_deg = $&pm_phase2_deg"
-set pm2 = "$&pm_phase2_deg"
+* Each chop state in turn: operating point, gain against differential output, loop gain in phase 2
+* and phase 1.
+foreach crossed 0 1
+  alter vchop dc = $crossed
+  if $crossed = 1
+    set state = crossed
+  else
+    set state = straight
+  end
+  alter vsel dc = 0
+  alter vnullon dc = 1
+  alter vnullfix dc = 0
+  alter @c.xdut.xcfp.c1[capacitance] = $cfvalue
+  alter @c.xdut.xcfn.c1[capacitance] = $cfvalue
+  alter @c.xcfxp.c1[capacitance] = 1e-18
+  alter @c.xcfxn.c1[capacitance] = 1e-18
 
-alter vsel dc = 1
-ac dec 20 1k 10g
-let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
-let loopdb = db(loop)
-let loopph = 180 / pi * cph(loop)
-meas ac tmp_fc1 when loopdb=0 fall=last
-meas ac tmp_ph1 find loopph at=tmp_fc1
-let pm_phase1_deg = 180 + tmp_ph1
-echo "pm_phase1_deg = $&pm_phase1_deg"
-let pm_deg = pm_phase1_deg
-if $pm2 lt pm_deg
-  let pm_deg = $pm2
+  op
+  let tmp_cm = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
+  echo "op_cm_error_mv_$state = $&tmp_cm"
+  if tmp_cm gt op_cm_error_mv
+    let op_cm_error_mv = tmp_cm
+  end
+  let tmp_offset = v(offn)
+  set offset = "$&tmp_offset"
+  alter vnullon dc = 0
+  alter vnullfix dc = $offset
+
+  * A coarse sweep finds the inputs that take the output to +-0.9 V (or its limits), and a
+  * fine one spans them with 150 points.
+  dc Vdiff -1m 1m 10u
+  let vod = v(outp) - v(outn)
+  let vin = v(dif)
+  let below = vod lt -0.9
+  let above = vod gt 0.9
+  let tmp_in_lo = maximum(vin * below - 1 * (1 - below)) - 10e-6
+  let tmp_in_hi = minimum(vin * above + 1 * (1 - above)) + 10e-6
+  if tmp_in_lo lt -1e-3
+    let tmp_in_lo = -1e-3
+  end
+  if tmp_in_hi gt 1e-3
+    let tmp_in_hi = 1e-3
+  end
+  let tmp_step = (tmp_in_hi - tmp_in_lo) / 150
+  dc Vdiff $&tmp_in_lo $&tmp_in_hi $&tmp_step
+  let vod = v(outp) - v(outn)
+  let gain = abs(deriv(vod))
+  let narrow = abs(vod) le 0.4
+  let wide = abs(vod) le 0.85
+  let tmp_gain = db(minimum(gain * narrow + 1e12 * (1 - narrow)))
+  let tmp_wide = db(minimum(gain * wide + 1e12 * (1 - wide)))
+  echo "gain_db_$state = $&tmp_gain"
+  echo "gain_wide_db_$state = $&tmp_wide"
+  if tmp_gain lt gain_db
+    let gain_db = tmp_gain
+    set worst_sweep = $curplot
+  end
+  if tmp_wide lt gain_wide_db
+    let gain_wide_db = tmp_wide
+  end
+
+  * loop gain, voltage injection at the OTA inputs
+  alter @c.xdut.xcfp.c1[capacitance] = 1e-18
+  alter @c.xdut.xcfn.c1[capacitance] = 1e-18
+  alter @c.xcfxp.c1[capacitance] = $cfvalue
+  alter @c.xcfxn.c1[capacitance] = $cfvalue
+  ac dec 20 1k 10g
+  let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
+  let loopdb = db(loop)
+  let loopph = 180 / pi * cph(loop)
+  meas ac tmp_fc2 when loopdb=0 fall=last
+  meas ac tmp_ph2 find loopph at=tmp_fc2
+  let tmp_pm2 = 180 + tmp_ph2
+  echo "pm_phase2_deg_$state = $&tmp_pm2"
+  if tmp_pm2 lt pm_deg
+    let pm_deg = tmp_pm2
+  end
+
+  alter vsel dc = 1
+  ac dec 20 1k 10g
+  let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
+  let loopdb = db(loop)
+  let loopph = 180 / pi * cph(loop)
+  meas ac tmp_fc1 when loopdb=0 fall=last
+  meas ac tmp_ph1 find loopph at=tmp_fc1
+  let tmp_pm1 = 180 + tmp_ph1
+  echo "pm_phase1_deg_$state = $&tmp_pm1"
+  if tmp_pm1 lt pm_deg
+    let pm_deg = tmp_pm1
+  end
 end
+
+echo "op_cm_error_mv = $&op_cm_error_mv"
+echo "gain_db = $&gain_db"
+echo "gain_wide_db = $&gain_wide_db"
 echo "pm_deg = $&pm_deg"
 
-* clocked common-mode feedback
+* gain curve of the worse chop state, output and gain as the last two columns
+setplot $worst_sweep
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_gain.txt vod gain
+
+* clocked common-mode feedback, straight chop state
+alter vchop dc = 0
 alter vsel dc = 0
 alter @c.xdut.xcfp.c1[capacitance] = $cfvalue
 alter @c.xdut.xcfn.c1[capacitance] = $cfvalue
@@ -179,8 +229,6 @@ meas tran tmp_cm_frozen2 find cm at=4000n
 let clocked = cm * (time le 3330.2n) + tmp_cm_end * (time gt 3330.2n)
 let frozen2 = cm * (time le 4000n) + tmp_cm_frozen2 * (time gt 4000n)
 let frozen1 = cm
-set wr_singlescale
-set wr_vecnames
 wrdata ota1_cm.txt clocked frozen2 frozen1
 .endc
 .end

@@ -4,9 +4,9 @@
 .subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb
 
 * bias mirrors
-Xpdio ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ takes ibias; W/L 24 so the top sources reach twice the first cut's W/L at 12.5 times the current
+Xpdio ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ takes ibias; W/L 24, so the top sources get about twice the first cut's W/L
 Xpbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ copy of Xpdio into the NMOS reference
-Xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a twelfth-and-a-half of each sink half
+Xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/13.75 of each sink half
 Xnbl vbpl vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of Xnbn into the diode of the FAn shifter sources
 Xpbl vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of Xplsnp
 Xpbd vbnl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 0.8 of Xpdio into the diode of the FAp shifter sinks
@@ -20,14 +20,14 @@ Xmxn gatep pcb inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * input pair
 Xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=89.9 as=89.9 pd=629 ps=629 $ 25 x Xpdio: 250 uA at tt, 160 uA at ss_1v62_m40
-Xpinp sinkn gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ near weak inversion, about 1.5 mS at 125 uA
+Xpinp sinkn gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ near weak inversion, about 1.1 mS at 125 uA
 Xpinn sinkp gaten tail tail sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ same as Xpinp
 
 * folding sinks, chopped with the pair
-Xnsfp sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ fixed half, 125 uA at tt; Vdsat near 0.12 V
-Xnscp sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ CMFB half, same size so that cmfb sits near vbn
-Xnsfn sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ same as Xnsfp
-Xnscn sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ same as Xnscp
+Xnsfp sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ fixed half, 13.75 x Xnbn, about 140 uA at tt; Vdsat near 0.1 V
+Xnscp sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ CMFB half, same size so that cmfb sits near vbn
+Xnsfn sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ same as Xnsfp
+Xnscn sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ same as Xnscp
 
 * output chopper at the folding nodes, NMOS only at 0.2 V; pd and pdb overlap
 Xdsp sinkp pd foldp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 12 mV at 100 uA at tt
@@ -38,22 +38,22 @@ Xdxn sinkn pdb foldp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 * cascodes and top sources
 Xncp outp nboost_p foldp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ Vdsat near 0.1 V for the 0.34 V output low
 Xncn outn nboost_n foldn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ same as Xncp
-Xpcp outp pboost_p topp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ W/L 200, 2.5 times the first cut
+Xpcp outp pboost_p topp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ W/L 240, three times the first cut, Vdsat under 0.16 V at ss_1v62_85
 Xpcn outn pboost_n topn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ same as Xpcp
-Xptp topp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6 $ 12.5 x Xpdio, 125 uA at tt; not chopped, so L 1 keeps its flicker near the first cut's
-Xptn topn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6 $ same as Xptp
+Xptp topp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=55.1 as=55.1 pd=385.5 ps=385.5 $ 15 x Xpdio, so the cascodes stay on when the pair steers the whole tail; not chopped, L 1 keeps its flicker near the first cut's
+Xptn topn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=55.1 as=55.1 pd=385.5 ps=385.5 $ same as Xptp
 
 * FAn, one per side
 * The folding node settles at Vgs(Xnanp) - Vgs(Xnlsnp). Both are NMOS, so the set point follows the
 * corner. Xplsnp feeds a node after the output chopper and is not chopped: long and about 35 uS.
 Xplsnp lsnp vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA at tt
 Xnlsnp lsnp lsnp foldp vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lifts the folding node by about Vt
-Xnanp nboost_p lsnp vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 16 uA at an overdrive near 0.22 V; L 2 for gain
-Xpldnp nboost_p vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice Xplsnp, long for the boost gain
+Xnanp nboost_p lsnp vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=2 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ 20 uA at an overdrive near 0.2 V; L 2 for gain
+Xpldnp nboost_p vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 x Xplsnp, long for the boost gain
 Xplsnn lsnn vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xplsnp
 Xnlsnn lsnn lsnn foldn vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as Xnlsnp
-Xnann nboost_n lsnn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ same as Xnanp
-Xpldnn nboost_n vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as Xpldnp
+Xnann nboost_n lsnn vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=2 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ same as Xnanp
+Xpldnn nboost_n vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xpldnp
 
 * FAp, one per side
 Xnlspp lspp vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA drawn from topp, not chopped
@@ -64,6 +64,19 @@ Xnlspn lspn vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.5
 Xplspn lspn lspn topn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as Xplspp
 Xpapn pboost_n lspn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as Xpapp
 Xnldpn pboost_n vbnl vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as Xnldpp
+
+* boost compensation: series RC on each boost output
+* The zero of each RC sits near twice the loop's crossover and gives back the phase of the
+* level shifter and the folding node, so that a boost output recovers from a slewing step with
+* one overshoot and no ring.
+Xrznp nboost_p zcnp vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ about 5 kOhm, zero near 180 MHz
+Xccnp zcnp vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ about 180 fF, FAn crossover above 60 MHz at the slow corners
+Xrznn nboost_n zcnn vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ same as Xrznp
+Xccnn zcnn vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ same as Xccnp
+Xrzpp pboost_p zcpp vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 15 kOhm, zero near 180 MHz
+Xccpp zcpp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ about 60 fF, FAp crossover near 70 MHz at the slow corners
+Xrzpn pboost_n zcpn vss sky130_fd_pr__res_high_po w=0.35 l=14 $ same as Xrzpp
+Xccpn zcpn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ same as Xccpp
 
 * feedback capacitors
 Xcfp outp inn sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83 $ Cf1, 3.5 pF
@@ -105,6 +118,10 @@ Cwlsnp lsnp vss 2f
 Cwlsnn lsnn vss 2f
 Cwlspp lspp vss 2f
 Cwlspn lspn vss 2f
+Cwzcnp zcnp vss 2f
+Cwzcnn zcnn vss 2f
+Cwzcpp zcpp vss 2f
+Cwzcpn zcpn vss 2f
 Cwcmfb cmfb vss 10f
 Cwcmtp cmtp vss 2f
 Cwcmtn cmtn vss 2f

@@ -8,9 +8,9 @@ Xpdio ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5
 Xpbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ copy of Xpdio into the NMOS reference
 Xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/13.75 of each sink half
 Xnbl vbpl vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of Xnbn into the diode of the FAn shifter sources
-Xpbl vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of Xplsnp
+Xpbl vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate of Xplsnp and Xpldnp, same L
 Xpbd vbnl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 0.8 of Xpdio into the diode of the FAp shifter sinks
-Xnbd vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of Xnlspp
+Xnbd vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate of Xnlspp and Xnldpp, same L
 
 * input chopper, NMOS only at 0.3 V; pc and pcb break before make
 Xmsp gatep pc inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm at tt in series with the pair's gate
@@ -30,15 +30,15 @@ Xnsfn sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 
 Xnscn sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ same as Xnscp
 
 * output chopper at the folding nodes, NMOS only at 0.2 V; pd and pdb overlap
-Xdsp sinkp pd foldp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 12 mV at 100 uA at tt
-Xdsn sinkn pd foldn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as Xdsp
-Xdxp sinkp pdb foldn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as Xdsp
-Xdxn sinkn pdb foldp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as Xdsp
+Xdsp sinkp pd foldp vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ about 12 mV at 100 uA at tt
+Xdsn sinkn pd foldn vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same as Xdsp
+Xdxp sinkp pdb foldn vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same as Xdsp
+Xdxn sinkn pdb foldp vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same as Xdsp
 
 * cascodes and top sources
 Xncp outp nboost_p foldp vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ Vdsat near 0.1 V for the 0.34 V output low
 Xncn outn nboost_n foldn vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ same as Xncp
-Xpcp outp pboost_p topp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ W/L 240, three times the first cut, Vdsat under 0.16 V at ss_1v62_85
+Xpcp outp pboost_p topp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ W/L 200, 2.5 times the first cut, Vdsat near 0.16 V at ss_1v62_85
 Xpcn outn pboost_n topn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 $ same as Xpcp
 Xptp topp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=55.1 as=55.1 pd=385.5 ps=385.5 $ 15 x Xpdio, so the cascodes stay on when the pair steers the whole tail; not chopped, L 1 keeps its flicker near the first cut's
 Xptn topn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18 ad=55.1 as=55.1 pd=385.5 ps=385.5 $ same as Xptp
@@ -56,9 +56,11 @@ Xnann nboost_n lsnn vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=2 ad=1.232 as=1.232
 Xpldnn nboost_n vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xpldnp
 
 * FAp, one per side
+* The top sources' drains settle at vdd - (Vsg(Xpapp) - Vsg(Xplspp)), both PMOS. Xnlspp draws from a
+* node after the output chopper and is not chopped: long and about 30 uS.
 Xnlspp lspp vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 8 uA drawn from topp, not chopped
 Xplspp lspp lspp topp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
-Xpapp pboost_p lspp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 uA at an overdrive near 0.2 V; L 2 for gain
+Xpapp pboost_p lspp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 uA at an overdrive near 0.2 V; L 1 keeps the shifter pole high
 Xnldpp pboost_p vbnl vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice Xnlspp, long for the boost gain
 Xnlspn lspn vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as Xnlspp
 Xplspn lspn lspn topn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as Xplspp
@@ -84,18 +86,21 @@ Xcfn outn inp sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83 $ Cf1, 3.5 pF
 
 * switched-capacitor CMFB
 Xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF sense capacitor
-Xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+Xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ same as Xccp
 Xcmg cmfb vss sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32 $ 0.6 pF lowers the CM loop gain at high frequency
 Xcsp cmtp cmbp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF refresh capacitor
-Xcsn cmtn cmbn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-Xsrtp cmtp vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2
-Xsrtn cmtn vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2
-Xsrbp cmbp vbn p1 p1b vdd vss tgate_lvt wn=2 wp=4
-Xsrbn cmbn vbn p1 p1b vdd vss tgate_lvt wn=2 wp=4
-Xsotp cmtp outp p2 p2b vdd vss tgate_lvt wn=1 wp=2
-Xsotn cmtn outn p2 p2b vdd vss tgate_lvt wn=1 wp=2
-Xsobp cmbp cmfb p2 p2b vdd vss tgate_lvt wn=2 wp=4
-Xsobn cmbn cmfb p2 p2b vdd vss tgate_lvt wn=2 wp=4
+Xcsn cmtn cmbn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ same as Xcsp
+Xsrtp cmtp vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2 $ small switches for 0.1 pF; LVT at mid-rail
+Xsrtn cmtn vocm p1 p1b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
+* The switches on the cmfb side are LVT and 2 um wide. Standard 1 um gates at 0.75 to 0.9 V are
+* nearly off at ss_1v62_m40, and the refresh capacitors then share their charge with the outputs
+* for about 20 ns after each step, which the first cut showed as a slow settling tail.
+Xsrbp cmbp vbn p1 p1b vdd vss tgate_lvt wn=2 wp=4 $ under 1 ns with 0.1 pF at ss_1v62_m40
+Xsrbn cmbn vbn p1 p1b vdd vss tgate_lvt wn=2 wp=4 $ same as Xsrbp
+Xsotp cmtp outp p2 p2b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
+Xsotn cmtn outn p2 p2b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
+Xsobp cmbp cmfb p2 p2b vdd vss tgate_lvt wn=2 wp=4 $ same as Xsrbp
+Xsobn cmbn cmfb p2 p2b vdd vss tgate_lvt wn=2 wp=4 $ same as Xsrbp
 
 * wire loads until drawn
 Cwvbn vbn vss 10f

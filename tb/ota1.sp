@@ -104,7 +104,8 @@ set cfvalue = "$&cf"
 let op_cm_error_mv = 0
 let gain_db = 1e3
 let gain_wide_db = 1e3
-let pm_deg = 1e3
+let pm_phase1_deg = 1e3
+let pm_phase2_deg = 1e3
 set worst_sweep = none
 
 * Each chop state in turn: operating point, gain against differential output, loop gain in phase 2
@@ -181,8 +182,8 @@ foreach crossed 0 1
   meas ac tmp_ph2 find loopph at=tmp_fc2
   let tmp_pm2 = 180 + tmp_ph2
   echo "pm_phase2_deg_$state = $&tmp_pm2"
-  if tmp_pm2 lt pm_deg
-    let pm_deg = tmp_pm2
+  if tmp_pm2 lt pm_phase2_deg
+    let pm_phase2_deg = tmp_pm2
   end
 
   alter vsel dc = 1
@@ -194,14 +195,20 @@ foreach crossed 0 1
   meas ac tmp_ph1 find loopph at=tmp_fc1
   let tmp_pm1 = 180 + tmp_ph1
   echo "pm_phase1_deg_$state = $&tmp_pm1"
-  if tmp_pm1 lt pm_deg
-    let pm_deg = tmp_pm1
+  if tmp_pm1 lt pm_phase1_deg
+    let pm_phase1_deg = tmp_pm1
   end
 end
 
 echo "op_cm_error_mv = $&op_cm_error_mv"
 echo "gain_db = $&gain_db"
 echo "gain_wide_db = $&gain_wide_db"
+echo "pm_phase1_deg = $&pm_phase1_deg"
+echo "pm_phase2_deg = $&pm_phase2_deg"
+let pm_deg = pm_phase1_deg
+if pm_phase2_deg lt pm_deg
+  let pm_deg = pm_phase2_deg
+end
 echo "pm_deg = $&pm_deg"
 
 * gain curve of the worse chop state, output and gain as the last two columns

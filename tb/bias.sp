@@ -8,7 +8,7 @@ Xramp vdd_ramp 0 ib1_ramp ib2_ramp vocm_ramp bias
 
 * ota1 and ota2 input diodes
 Vsense1 vdd_ramp load1 0
-Xload1 ib1_ramp ib1_ramp load1 load1 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ bias diode of ota1
+Xload1 ib1_ramp ib1_ramp load1 load1 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ bias diode of ota1
 Xload2 ib2_ramp ib2_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ bias diode of ota2
 
 * full supply from the zero-current state
@@ -18,7 +18,7 @@ Cfull vdd_full 0 1n
 Xfull vdd_full 0 ib1_full ib2_full vocm_full bias
 
 Vsense2 vdd_full load3 0
-Xload3 ib1_full ib1_full load3 load3 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ bias diode of ota1
+Xload3 ib1_full ib1_full load3 load3 sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ bias diode of ota1
 Xload4 ib2_full ib2_full vdd_full vdd_full sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ bias diode of ota2
 
 * Every node of the second copy starts where a dead core would rest, so nothing but the start-up

@@ -37,7 +37,7 @@ Ccm vcm 0 1n
 * bias cell with the ota1 diode on ib1
 .subckt biasload vdd ib2 vocm
 Xbias vdd 0 ib1 ib2 vocm bias
-Xload ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ ota1 bias diode
+Xload ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ ota1 bias diode
 .ends biasload
 
 * quantizer input gates and the common-mode servo, whose inductor closes it at DC only

@@ -189,7 +189,8 @@ either reference is connected, which ``ref_charge_spread`` gates.
    * - H1
      - The first cut's step at ss_1v62_m40 carried a slow component of about 2% with a 17 to 20 ns time constant.
      - blocks int1_settle
-     - Cause and fix in doc/failures.md (ota1: slow tail in the first cut's step).
+     - The CMFB switches on the cmfb side were nearly off at ss_1v62_m40 and kept the refresh charge moving for
+       tens of nanoseconds (doc/failures.md). They are LVT switches now.
      - Row ``int1_settle`` in both chop states.
    * - H2
      - With FAn sensing the sink side of the demodulator, the two boost amplifiers form a positive loop in the

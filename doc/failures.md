@@ -155,3 +155,49 @@ which leaves at least 0.33 and 0.42 ns.
 The chop phases and 36 separate load switches at a 0.1 ns step over 1 us took 14.5 s. Switches on the same phase
 are now lumped into one device of the same gate area and the run is 720 ns, about 10.5 s. A 0.2 ns step was
 tried and dropped, since it moved the edge time from 0.36 to 0.43 ns.
+
+## ota1: slow tail in the first cut's step
+
+At ss_1v62_m40 the first cut's step took 64.4 ns to settle to 0.1%, with the error falling at 5.3 to 6 ns down to
+2.5% at 30 ns and then at 19 to 20 ns (0.54% at 40 ns, 0.22% at 50 ns). Ideal level shifters, fixed cascode
+gates, a higher folding node, stiff bias gates and a lower vocm each left the tail in place (64 to 66 ns on scratch
+copies of the step bench). An ideal continuous CMFB removed it (42 ns), and so did LVT CMFB switches on the cmfb
+side alone (48.5 ns, 5.4 to 6 ns throughout). The cause was those four switches: standard devices of 1 um at 0.75
+to 0.91 V, nearly off at ss_1v62_m40, so the refresh capacitors kept sharing charge with the outputs for tens of
+nanoseconds after each step (159 mV across a switch at 25 ns, 73 mV at 50 ns), and ota1 held a differential input
+error of 1.5 to 0.4 mV to supply that load. The redesign uses LVT switches of W 2 and 4 um there.
+
+## ota1: cascodes cut off while slewing
+
+With the top sources at 12.5 times ibias, the cascodes turned off whenever the pair steered the whole tail, the
+boost amplifiers saturated and recovered slowly, and settling in a scratch harness was 56 to 66 ns. The top sources
+now run at 15 times ibias and each sink half at 13.75 times.
+
+## ota1: boost outputs rang
+
+Both boost amplifiers rang 2 to 4 times after the reference-select edge, with about 45 degrees of margin, and
+capacitance alone pushed their crossover below 60 MHz. A series RC on each boost output (res_high_po and MIM)
+places a zero near 180 MHz, so that FAn crosses at 68 MHz with 78 degrees and FAp at 74 MHz with 58 degrees at
+ss_1v62_m40.
+
+## ota1: FAp margin lost to its gate load
+
+At L 2 um the FAp amplifier's gate load on the level shifter limited the loop's margin. It is L 1 um now.
+
+## step bench: a short residual of 97%
+
+The first residual figure took every step of the run, and the steps with a zero input give the short no jump to
+read, so switch noise was divided by nearly nothing. The residual is now read on the four main steps alone, whose
+input moves by 0.4 V.
+
+## step bench: crossings counted across the next edges
+
+After the chop edge the count ran to the next phase 2, and the p1d and p1 edges inside that window were counted as
+ringing (5 to 7 crossings at tt). The count now starts after p1d rises and ends before p1 falls, so it reads how
+the boost nodes and the output common mode settle from the chop edge and the sampling edges together.
+
+## refcharge bench: charge still settling
+
+With the first input measured from cycle 12, the charge from vrefp still fell from 0.65 to 0.555 pC a cycle over
+cycles 7 to 19 while ota1's output common mode settled, which read as a 3.5% spread. The bench now runs 24 cycles at
+0 V before its first window.

@@ -151,7 +151,7 @@ def step(args):
     summing = (measure.column(waves, args.sum_positive) - measure.column(waves, args.sum_negative)
                if args.short else None)
 
-    settles, slews, steps, edge_settles, residuals, rings, cm_rings = [], [], [], [], [], [], []
+    settles, slews, steps, edge_settles, residuals, rings, chop_rings, cm_rings = [], [], [], [], [], [], [], []
     for rise, fall in main + edge:
         # end before the phase's falling edge, whose switch charge would count as unsettled
         end = fall - args.guard
@@ -195,8 +195,9 @@ def step(args):
                     raise measure.MeasureError(
                         f"no rising edge of {args.chop_from} between {toggle:.4g} and {stop:.4g} s")
             windows.append((begin, stop - args.guard))
-        for start, stop in windows:
-            rings += [rings_after_peak(time, values, start, stop, args.threshold) for values in boosts]
+        for index, (start, stop) in enumerate(windows):
+            counts = [rings_after_peak(time, values, start, stop, args.threshold) for values in boosts]
+            (rings if index == 0 else chop_rings).extend(counts)
             cm_rings.append(rings_after_peak(time, common, start, stop, args.threshold))
 
         # only the main steps move the input by a known amount; a zero input leaves the short no jump to read
@@ -220,6 +221,8 @@ def step(args):
         print(f"short_residual_pct = {max(residuals) * 100:.3f}")
     if args.boost:
         print(f"boost_rings = {max(rings)}")
+        if args.chop:
+            print(f"boost_rings_chop = {max(chop_rings)}")
     print(f"cm_rings = {max(cm_rings)}")
 
 

@@ -465,10 +465,10 @@ def test_step_counts_rings_after_the_chop_edge(tmp_path, monkeypatch, capsys):
     assert quiet["boost_rings"] == "0" and quiet["cm_rings"] == "0"
     cycles_file(tmp_path / "step.txt", levels, [4e-9] * 5, ring_after_chop=0.02)
     code, ringing, _ = run_cycles(tmp_path, monkeypatch, capsys)
-    assert int(ringing["boost_rings"]) >= 4 and ringing["cm_rings"] == "0"
+    assert int(ringing["boost_rings_chop"]) >= 4 and ringing["boost_rings"] == "0" and ringing["cm_rings"] == "0"
     cycles_file(tmp_path / "step.txt", levels, [4e-9] * 5, common_ring=0.02)
     code, ringing, _ = run_cycles(tmp_path, monkeypatch, capsys)
-    assert int(ringing["cm_rings"]) >= 4 and ringing["boost_rings"] == "0"
+    assert int(ringing["cm_rings"]) >= 4 and ringing["boost_rings_chop"] == "0"
 
 
 def test_step_short_needs_the_summing_nodes(tmp_path, monkeypatch, capsys):
@@ -483,9 +483,9 @@ def test_step_short_needs_the_summing_nodes(tmp_path, monkeypatch, capsys):
 def test_step_window_after_the_chop_edge_closes_with_phase_one(tmp_path, monkeypatch, capsys):
     cycles_file(tmp_path / "step.txt", [0, 0.5, 0, -0.5, 0, 0.5], [4e-9] * 5, late_kick=0.01)
     code, open_ended, _ = run_cycles(tmp_path, monkeypatch, capsys)
-    assert code == 0 and int(open_ended["boost_rings"]) >= 2
+    assert code == 0 and int(open_ended["boost_rings_chop"]) >= 2
     code, closed, _ = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-until", "v(p1)"])
-    assert code == 0 and closed["boost_rings"] == "0"
+    assert code == 0 and closed["boost_rings_chop"] == "0"
     code, _, error = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-until", "v(missing)"])
     assert code == 1 and "no column" in error
 
@@ -493,6 +493,6 @@ def test_step_window_after_the_chop_edge_closes_with_phase_one(tmp_path, monkeyp
 def test_step_count_after_the_chop_edge_can_start_at_a_later_phase(tmp_path, monkeypatch, capsys):
     cycles_file(tmp_path / "step.txt", [0, 0.5, 0, -0.5, 0, 0.5], [4e-9] * 5, ring_after_chop=0.02)
     code, figures, _ = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-from", "v(p1)", "--chop-until", "v(p1)"])
-    assert code == 0 and int(figures["boost_rings"]) >= 4
+    assert code == 0 and int(figures["boost_rings_chop"]) >= 4
     code, _, error = run_cycles(tmp_path, monkeypatch, capsys, ["--chop-from", "v(p2d)", "--chop-until", "v(p1)"])
     assert code == 1 and "no rising edge of v(p2d)" in error

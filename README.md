@@ -14,12 +14,20 @@ signals normalized to the 0.6 V differential reference:
     y2[n+1] = y2[n] + 0.5 (y1[n] - v[n])
     v[n]    = sign(y2[n])
 
-    clk ----> clkgen ----> p1 p1d p2 p2d ps and complements, to every switch
+    clk ----> clkgen ----> p1 p1d p2 p2d ps pc pd and complements, to every switch
                  ^    \---> sp spb sn snb: p2d gated by q and by its own inverse
                  |
-    vinp vinn -> stage1 (Cs1, Cd1, ota1 with Cf1) -> stage2 (Cs2, Cd2, ota2 with Cf2) -> quant -> q, dout
+    vinp vinn -> stage1 (Cs1 shared, ota1 chopped, Cf1) -> stage2 (Cs2, Cd2, ota2, Cf2) -> quant -> q, dout
     vrefp vrefn vcm -> stage1 and stage2
     bias -> ib1 to ota1, ib2 to ota2, vocm to both
+
+The first integrator shares Cs1 between the input and the DAC. At the start of phase 2 its two bottom plates are
+shorted together (ps) until ota1 has taken the input charge, and only then does a select connect each bottom plate
+to a reference, so each reference gives Cs1 x 0.3 V a cycle whatever the input. The short is timed in clkgen by a
+res_high_po and MIM delay, which follows ota1's gm over C in its constant-gm bias: 16 ns at tt, 11 ns at
+ff_1v98_m40 and 22.4 ns at ss_1v62_85. ota1 is chopped at 3.072 MHz, with NMOS switches at the input pair's gates
+(pc and pcb, break-before-make) and at the folding nodes after the sinks (pd and pdb, overlapping), so the flicker
+noise of the pair and the sinks leaves the band. The chop state toggles once a cycle, just after phase 2.
 
 ## Results
 
@@ -74,20 +82,18 @@ Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
 
 | Block | File | Contents |
 |---|---|---|
-| ota1 | `ip/ota1.spice` | PMOS LVT input pair, folded cascode, FAn and FAp boost amplifiers with level shifters (once per side), switched-capacitor CMFB, Cf1 = 3 pF per side |
+| ota1 | `ip/ota1.spice` | PMOS LVT input pair with a chopper at its gates, folding sinks, a demodulator at the folding nodes, folded cascode, FAn and FAp boost amplifiers whose level shifters are of the type of the node they hold (once per side), switched-capacitor CMFB, Cf1 = 3.5 pF per side; tail 25 x ibias |
 | ota2 | `ip/ota2.spice` | the same folded cascode without boosting, its own CMFB, Cf2 = 0.5 pF per side |
 | quant | `ip/quant.spice` | StrongARM latch with NMOS input, buffers and an SR latch |
 | bias | `ip/bias.spice` | constant-gm beta multiplier with a self-disabling start-up, 10 uA into each OTA, vocm = vdd/2 from a poly divider |
-| clkgen | `ip/clkgen.spice` | non-overlapping phases, delayed phases, the short drive, the comparator clock and the reference selects |
+| clkgen | `ip/clkgen.spice` | non-overlapping phases, delayed phases, the RC-timed short, the chop divider with pc, pcb, pd and pdb, the comparator clock and the reference selects |
 | tgate | `ip/tgate.spice`, `ip/tgate_lvt.spice` | transmission gates, standard and LVT |
-| stage1 | `ip/stage1.spice` | Cs1 = Cd1 = 1.5 pF per side, bottom-plate sampling and short, ota1 |
-| stage2 | `ip/stage2.spice` | Cs2 = Cd2 = 0.25 pF per side, ota2 |
+| stage1 | `ip/stage1.spice` | Cs1 = 1.75 pF per side shared by input and DAC, bottom-plate sampling, the short and the selects, ota1 |
+| stage2 | `ip/stage2.spice` | Cs2 = Cd2 = 0.25 pF per side, its bottom-plate short on p2, ota2 |
 | sorrel | `ip/sorrel.spice` | the top level (vdd vss vinp vinn vrefp vrefn vcm clk dout) |
 
-The first integrator has DAC capacitors of its own, reset to vcm in phase 1, so each reference gives the same
-charge every cycle whatever the input. A capacitor shared by the input and the DAC draws a charge that follows
-vin when ota1 has not settled at the end of the bottom-plate short, and the bench's 1 kOhm and 1 nF turn that
-into third-harmonic distortion (doc/design_review.rst, S1).
+Cs1 is 1.75 pF, between the 1.5 pF that keeps the references' droop low and the 2 pF that keeps kT/C low. The noise
+bench and doc/noise.md give the noise lines at that value.
 
 ## Pins and levels
 
@@ -109,7 +115,9 @@ Two commands cover the normal work:
     make test    # the pytest tests, then signoff run on every configuration in signoff/
 
 `make corners` repeats `make typ` at the four extreme corners, and `make mc SEED=7` runs the ota1 bench with 30
-mismatch samples at both slow corners. `make layout`, `make pex`, `make sndr` and `make datasheet` stop with an
+mismatch samples at both slow corners. `make crossings` runs each block's short benches once at the crossings of
+the ranges that CI leaves out (crossings/crossings.toml, outside signoff/ so that CI does not run it), and
+doc/corners.md records them. `make layout`, `make pex`, `make sndr` and `make datasheet` stop with an
 error until their parts are built (signoff/pending).
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the SKY130 PDK under
@@ -126,4 +134,5 @@ runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs 
 | `signoff/` | the configuration, the copy of the locked limits (`sorrel.limits.toml`, never edited here) and `pending` |
 | `sorrel/` | measurement code that the benches' post scripts run |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the design review table, the design failure notes, the noise budget and the crossings |
+| `crossings/` | the configuration of the crossings run outside CI |

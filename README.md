@@ -32,49 +32,57 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 ## Results
 
 All figures below come from one run of `.ci/run` (which runs `signoff run signoff/sorrel.toml`) in a clean clone at
-commit 7f168fb, on the schematic netlists with estimated wire loads (no block is drawn yet). Each is the worst over
-the corners listed in the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at
-each slow corner.
+commit 5363881, on the schematic netlists with estimated wire loads (no block is drawn yet). Each is the worst over
+the five corners of the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at each
+slow corner. Noise figures are estimates from .noise (doc/noise.md).
 
 | Figure | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| ota1 DC gain over +-0.4 V (schematic) | at least 72 dB | 75.96 dB (88.67 at tt) | ff_1v98_85 | met; stretch of 80 dB missed at ff_1v98_85 |
-| ota1 DC gain over +-0.85 V (schematic) | none, used by the model | 40.3 dB (78.1 at tt) | ss_1v62_m40 | printed |
-| ota1 gain under mismatch (schematic) | at least 66 dB | 81.21 dB | ss_1v62_m40 | met |
-| ota1 common-mode error under mismatch (schematic) | at most 50 mV | 18.0 mV | ss_1v62_85 | met |
-| First integrator settling, 0.5 V step to 0.1% (schematic) | at most 60 ns | 65.16 ns (36.58 at tt) | ss_1v62_m40 | missed, listed in signoff/pending |
-| ota1 phase margin, smaller of the two phases (schematic) | at least 60 deg | 87.0 deg | ff_1v98_m40 | met |
-| ota2 phase margin, smaller of the two phases (schematic) | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
-| Boost outputs after the step, crossings (schematic) | at most 1 | 1 | ss_1v62_m40 | met |
-| ota1 and ota2 common mode, crossings sampled each cycle (schematic) | at most 1 | 0 | | met |
-| ota1 and ota2 common mode in a frozen phase, crossings (schematic) | at most 1 | 1 | ss_1v62_m40 (ota1) | met |
-| Bias current after a 1 us supply ramp (schematic) | at least 2 uA | 6.39 uA | ss_1v62_m40 | met |
-| Bias current from the zero-current state (schematic) | at least 2 uA | 6.39 uA | ss_1v62_m40 | met |
-| Whole modulator, DC input as density, error at tt (schematic) | at most 1% FS | 0.679% | vin = +-0.3 V | met |
-| Whole modulator, DC input as density, error (schematic) | at most 1% FS | 0.710% | ss corners, vin = +-0.3 V | met |
-| Power at tt, supply and references (schematic) | at most 1.7 mW | 1.143 mW | | met |
+| ota1 DC gain over +-0.4 V (schematic) | at least 72 dB | 79.49 dB (82.49 at tt) | ff_1v98_85 | met; stretch of 80 dB missed at ff_1v98_85 |
+| ota1 DC gain over +-0.85 V (schematic) | at least 60 dB | 69.68 dB (79.35 at tt) | ss_1v62_85 | met |
+| ota1 gain under mismatch (schematic) | at least 66 dB | 78.89 dB | | met |
+| ota1 common-mode error under mismatch (schematic) | at most 50 mV | 38.6 mV | ss_1v62_m40 | met |
+| First integrator settling, 0.5 V step to 0.1%, both chop states (schematic) | at most 60 ns | 48.01 ns (34.58 at tt) | ss_1v62_85 | met |
+| Settling of a step that ends at +0.8 V (schematic) | printed | 47.91 ns | ss_1v62_85 | printed |
+| Summing-node jump left when the short opens (schematic) | at most 2% | 0.164% | ff_1v98_m40 | met |
+| Reference charge per cycle, spread over -0.3, 0, +0.3 V (schematic) | at most 1% | 0.638% | tt_1v80_27 | met |
+| First-integrator noise, SNR with ideal quantization (schematic, estimate) | at least 80 dB | 77.39 dB (78.66 at tt) | ff_1v98_85 | missed, listed in signoff/pending |
+| ota1 phase margin, both phases and both chop states (schematic) | at least 60 deg | 86.1 deg | ff_1v98_m40 | met |
+| ota2 phase margin (schematic) | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
+| Boost outputs after p2d, crossings (schematic) | at most 1 | 1 | ss_1v62_m40, ff corners | met |
+| Boost outputs in phase 1 after the chop edge, crossings (schematic) | at most 1 | 2 | every corner | missed, listed in signoff/pending |
+| ota1 output common mode after p2d and the chop edge, crossings (schematic) | at most 1 | 4 | ff_1v98_m40 | missed, listed in signoff/pending |
+| ota1 and ota2 common mode in the CMFB fixtures, crossings (schematic) | at most 1 | 0 | | met |
+| Bias current after a 1 us supply ramp and from the zero-current state (schematic) | at least 2 uA | 6.37 uA | ss_1v62_m40 | met |
+| Whole modulator, DC input as density, error (schematic) | at most 1% FS | 0.833% FS (0.741% at tt) | ss_1v62_85, vin = -0.3 V | met |
+| Power at tt, supply and references (schematic) | at most 1.7 mW | 1.453 mW (2.55 at ff_1v98_85, not a limit) | | met |
 | Reference selects on together (schematic) | 0 ns | 0 ns | | met |
-| Model density against the transistors | at most 0.5% FS | not measured | | the model is not built yet |
-| Model SNDR at -6 dBFS | at least 78 dB | not measured | | the model is not built yet |
+| Model density against the transistors, model SNDR | | not measured | | the model is not built yet |
 | Decimation filter rows | | not measured | | not built yet |
 
-Bit density at tt_1v80_27 from the same run (`make typ` runs the same three simulations):
+The clkgen rows (gap, select overlap, p2d lag, the gap between the short and the selects, the chop gaps and
+toggles) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at ff_1v98_m40 and 22.4 ns at ss_1v62_85.
+
+Bit density at tt_1v80_27 from the same run:
 
 | vin | density | error | vrefp current | vrefn current |
 |---|---|---|---|---|
-| -0.3 V | 0.24660 | 0.679% FS | 3.412 uA | -3.275 uA |
-| 0 V | 0.50000 | 0.000% FS | 3.403 uA | -3.283 uA |
-| +0.3 V | 0.75340 | 0.679% FS | 3.412 uA | -3.276 uA |
+| -0.3 V | 0.24630 | 0.741% FS | 3.883 uA | -3.823 uA |
+| 0 V | 0.50000 | 0.000% FS | 3.872 uA | -3.815 uA |
+| +0.3 V | 0.75370 | 0.741% FS | 3.882 uA | -3.823 uA |
 
-The error at +-0.3 V is mostly the fixed droop of the references. Each reference pin gives (Cd1 + Cd2) x 0.3 V a
-cycle plus switch charge, about 3.4 uA, through its 1 kOhm source, so the differential reference reads about 1.1%
-low and a +-0.3 V input comes out about 0.56% of full scale high. The triangular window over 160 bits adds up to
-0.11%. At each corner the reference currents at the three DC inputs agree within 0.6%, so the charge drawn from each
-reference does not follow a DC input.
+The error at +-0.3 V is mostly the fixed droop of the references: each pin gives Cs1 x 0.3 V a cycle plus switch
+charge through its 1 kOhm, and the triangular window over 160 bits adds up to 0.11%.
 
-That `.ci/run` took 16 minutes 20 seconds on 8 cores (111 CPU minutes), almost all of it in `signoff run`. A typical
-mod run takes about 3.7 minutes and the slowest (ff_1v98_m40) about 7.5, so the mod bench has a time-out of 15
-minutes.
+Estimates of the ideal loop with ota1's measured gain against output (shared/scripts/loop_estimate.py, a design aid
+and not a sign-off figure, run as it is with its own capacitor values on the gain sweeps of
+`signoff sim signoff/sorrel.toml ota1` at commit 07c14f7, whose ota1 differs from the final one only in the
+width of its demodulator switches): 84.7 dB at tt, 85.4 dB at ss_1v62_m40, 85.8 dB at ss_1v62_85, 84.5 dB at
+ff_1v98_m40 and 84.8 dB at ff_1v98_85.
+
+That `.ci/run` took 28 minutes 39 seconds in `make test` on 8 cores, almost all of it in `signoff run`. The ota1
+bench, which runs both chop states, takes about 2 CPU minutes a run, and its 65 runs (60 of them mismatch samples)
+fill the first 20 minutes; the 15 mod runs take most of the rest.
 
 ## Blocks
 

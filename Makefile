@@ -32,7 +32,7 @@ crossings:
 	@mkdir -p build
 	@rm -f build/crossings.log
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-	  bash -o pipefail -c "signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) 2>&1 \
+	  bash -o pipefail -c "signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 2>&1 \
 	    | tee -a build/crossings.log" || status=1; \
 	done; exit $$status
 

@@ -14,9 +14,11 @@ signoff/sorrel.toml, so every row is judged as in CI.
 
 ## Results
 
-From one `make crossings` at commit f5f931d (schematic). The run was stopped during the ota1 bench, because the
-crossing configuration also takes ota1's 30-sample mismatch rows at each crossing, so the ota1, noise, refcharge
-and step benches were not run at the crossings (signoff/pending, corners). Every row of the benches that ran is met.
+The bias, clkgen, quant and ota2 rows come from one `make crossings` at commit f5f931d (schematic). That run was
+stopped during the ota1 bench, because the crossing configuration also took ota1's 30-sample mismatch rows at each
+crossing, so `make crossings` now passes `--samples 0`. The ota1, noise, refcharge and step rows come from
+`signoff sim crossings/crossings.toml BENCH --corner` (the four crossings, `--samples 0`) at commit e387b8a, whose
+circuits are those of f5f931d. The mod bench is not run at the crossings.
 
 | Row | Limit | ss_1v98_m40 | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh |
 |---|---|---|---|---|---|
@@ -34,6 +36,25 @@ and step benches were not run at the crossings (signoff/pending, corners). Every
 | ota2_pm | at least 60 deg | met, 76.4 to 79.3 deg | | | |
 | ota2_cm_ringing, ota2_cm_ringing_cont | at most 1 | 0 | 0 | 0 | 0 |
 | ota2_op_cm | at most 10 mV | met, 0.006 to 0.21 mV | | | |
+
+| Row | Limit | ss_1v98_m40 | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh |
+|---|---|---|---|---|---|
+| ota1_gain | at least 72 dB | met | 72.19 dB, met by 0.2 dB | met | met |
+| ota1_gain_wide | at least 60 dB | met | **53.96 dB, missed** | met | met |
+| ota1_pm | at least 60 deg | met, 80.1 to 90.4 deg | | | |
+| ota1_op_cm, ota1 CMFB rings | | met | met | met | met |
+| int1_settle | at most 60 ns | 38.26 ns | 30.07 ns | 30.53 ns | 42.71 ns |
+| short_residual | at most 2% | met, 0.038 to 0.149% | | | |
+| boost_ringing | at most 1 | met, 0 to 1 | | | |
+| boost_ringing_chop | at most 1 | 2 | 2 | 2 | 2 |
+| int1_cm_ringing | at most 1 | 4 | missed, 2 to 4 over the four | | |
+| ref_charge_spread | at most 1% | met, 0.50 to 0.88% (worst ss_1v62_m40_rclow) | | | |
+| noise_snr (estimate from .noise) | at least 80 dB | 80.32 dB | 77.14 dB | 79.00 dB | 78.29 dB |
+
+ff_1v62_85 is the crossing that matters most for ota1: fast devices at the low supply and hot leave its output
+stacks the least room, and the wide-swing gain falls to 54 dB, under the 60 dB that the swing of y1 at -6 dBFS
+needs. It is listed in signoff/pending and must be mended (or kept as a row) before the corners count as closed.
+The ringing and noise misses are those of the five sign-off corners.
 
 Note that ota2's gain falls to 45.8 dB at ff_1v62_85, below the 50 dB of the plan. No row holds ota2's gain, and its
 error is shaped by the first integrator, but the model will have to take it into account.

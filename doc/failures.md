@@ -201,3 +201,9 @@ the boost nodes and the output common mode settle from the chop edge and the sam
 With the first input measured from cycle 12, the charge from vrefp still fell from 0.65 to 0.555 pC a cycle over
 cycles 7 to 19 while ota1's output common mode settled, which read as a 3.5% spread. The bench now runs 24 cycles at
 0 V before its first window.
+
+## crossings: the ota1 bench ran 30 samples at each crossing
+
+The crossing configuration includes signoff/sorrel.toml, so `signoff sim` also took ota1's mismatch rows and ran
+30 samples of the ota1 bench at each crossing, about 240 CPU minutes. `make crossings` now passes `--samples 0`;
+mismatch is judged at the slow sign-off corners, as the specification states it.

@@ -13,15 +13,15 @@ Xpbd vbnl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568
 Xnbd vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate of Xnlspp and Xnldpp, same L
 
 * input chopper, NMOS only at 0.3 V; pc and pcb break before make
-Xmsp gatep pc inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm at tt in series with the pair's gate
-Xmsn gaten pc inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xmsp
-Xmxp gaten pcb inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xmsp
-Xmxn gatep pcb inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xmsp
+Xmsp gatep pc inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 ohm at tt; its thermal noise sits at the pair's gate, and 4 um gave 4% of the sampled noise
+Xmsn gaten pc inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xmsp
+Xmxp gaten pcb inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xmsp
+Xmxn gatep pcb inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xmsp
 
 * input pair
 Xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=30 ad=89.9 as=89.9 pd=629 ps=629 $ 25 x Xpdio: 250 uA at tt, 160 uA at ss_1v62_m40
-Xpinp sinkn gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ near weak inversion, about 1.1 mS at 125 uA
-Xpinn sinkp gaten tail tail sky130_fd_pr__pfet_01v8_lvt w=70 l=0.7 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ same as Xpinp
+Xpinp sinkn gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=14 ad=21.75 as=21.75 pd=154.3 ps=154.3 $ W/L 280, 1.55 mS at 134 uA at tt, so the sinks' noise is referred to more gm; wider made the boost outputs ring
+Xpinn sinkp gaten tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=14 ad=21.75 as=21.75 pd=154.3 ps=154.3 $ same as Xpinp
 
 * folding sinks, chopped with the pair
 Xnsfp sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ fixed half, 13.75 x Xnbn, about 140 uA at tt; Vdsat near 0.1 V

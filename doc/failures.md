@@ -207,3 +207,22 @@ cycles 7 to 19 while ota1's output common mode settled, which read as a 3.5% spr
 The crossing configuration includes signoff/sorrel.toml, so `signoff sim` also took ota1's mismatch rows and ran
 30 samples of the ota1 bench at each crossing, about 240 CPU minutes. `make crossings` now passes `--samples 0`;
 mismatch is judged at the slow sign-off corners, as the specification states it.
+
+## ota1: a wider pair made the boost outputs ring
+
+The noise bench showed the four folding sinks giving about half of ota1's sampled thermal noise, and the kit's NMOS
+gives about twice the thermal noise per unit gm near Vds of 0.25 V that its PMOS LVT gives, so the second attempt on
+noise_snr referred the sinks to more gm: the pair went from W/L 70/0.7 to W/L 280/0.5 up to 800/0.5, and the gate
+chopper from 4 to 10 um. At ff_1v98_85 the estimate rose from 77.52 dB (chopper alone) to 79.14 (W 280) and 79.80
+(W 800). The wider pairs also sped the main loop past the boost loops, and the step bench at ss_1v62_m40 then
+counted 2 to 3 boost crossings after p2d (row boost_ringing, at most 1) with a 98 mV overshoot after the edge step;
+halving the boost compensation capacitors made it 3. The pair is W/L 140/0.5 (78.50 dB at ff_1v98_85 on the noise
+bench), where every step row at tt_1v80_27, ss_1v62_m40 and ss_1v62_85 held as before.
+
+## ota1: the FAn set point moved with the sinks' length
+
+Trying longer sinks, with Xnbn lengthened to match but Xnbl left at 0.5 um, raised the folding nodes from 0.26 to
+0.41 V at ff_1v98_85: Xnbl then copied a different current into the FAn shifters and amplifiers, whose gate-source
+difference sets the folding node. Xnbl must keep Xnbn's length. With both mirrors matched and the sinks at W/L
+40/0.75, the sinks sat 20 mV above their Vdsat at ss_1v62_85 (0.18 V across, 0.16 V Vdsat) and the estimate at
+ff_1v98_85 was 79.47 dB against 79.40 dB at W/L 55/0.5 with the same W 400 pair, so the sinks stay at 55/0.5.

@@ -215,5 +215,6 @@ either reference is connected, which ``ref_charge_spread`` gates.
      - A noise factor below about 3.9 cannot be reached with 200 uA sinks at a 0.2 V folding node, so the noise and
        DC margins both depend on Cs1.
      - thin margin on SNDR or mod_dc
-     - Cs1 chosen from the noise and mod benches, 1.75 pF.
+     - Cs1 chosen from the noise and mod benches, 1.75 pF: at 2 pF (Cf1 4 pF) the noise estimate gained 0.3 dB
+       (78.79 dB at ff_1v98_85, doc/noise.md) for 14% more reference droop against mod_dc's 1%.
      - Rows ``noise_snr`` and ``mod_dc`` at every corner.

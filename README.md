@@ -31,31 +31,31 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 ## Results
 
-All figures below come from one run of `.ci/run` (which runs `signoff run signoff/sorrel.toml`) in a clean clone at
-commit 5363881, on the schematic netlists with estimated wire loads (no block is drawn yet). Each is the worst over
-the five corners of the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at each
-slow corner. Noise figures are estimates from .noise (doc/noise.md).
+All figures below come from one run of `signoff run signoff/sorrel.toml` at commit 37fb7c1, on the schematic
+netlists with estimated wire loads (no block is drawn yet). Each is the worst over the five corners of the
+specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at each slow corner. Noise
+figures are estimates from .noise (doc/noise.md).
 
 | Figure | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| ota1 DC gain over +-0.4 V (schematic) | at least 72 dB | 79.49 dB (82.49 at tt) | ff_1v98_85 | met; stretch of 80 dB missed at ff_1v98_85 |
-| ota1 DC gain over +-0.85 V (schematic) | at least 60 dB | 69.68 dB (79.35 at tt) | ss_1v62_85 | met |
-| ota1 gain under mismatch (schematic) | at least 66 dB | 78.89 dB | | met |
-| ota1 common-mode error under mismatch (schematic) | at most 50 mV | 38.6 mV | ss_1v62_m40 | met |
-| First integrator settling, 0.5 V step to 0.1%, both chop states (schematic) | at most 60 ns | 48.01 ns (34.58 at tt) | ss_1v62_85 | met |
-| Settling of a step that ends at +0.8 V (schematic) | printed | 47.91 ns | ss_1v62_85 | printed |
-| Summing-node jump left when the short opens (schematic) | at most 2% | 0.164% | ff_1v98_m40 | met |
-| Reference charge per cycle, spread over -0.3, 0, +0.3 V (schematic) | at most 1% | 0.638% | tt_1v80_27 | met |
-| First-integrator noise, SNR with ideal quantization (schematic, estimate) | at least 80 dB | 77.39 dB (78.66 at tt) | ff_1v98_85 | missed, listed in signoff/pending |
-| ota1 phase margin, both phases and both chop states (schematic) | at least 60 deg | 86.1 deg | ff_1v98_m40 | met |
+| ota1 DC gain over +-0.4 V (schematic) | at least 72 dB | 82.12 dB (84.98 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
+| ota1 DC gain over +-0.85 V (schematic) | at least 60 dB | 72.20 dB (81.86 at tt) | ss_1v62_85 | met |
+| ota1 gain under mismatch (schematic) | at least 66 dB | 81.17 dB | ss_1v62_85 | met |
+| ota1 common-mode error under mismatch (schematic) | at most 50 mV | 36.6 mV | ss_1v62_m40 | met |
+| First integrator settling, 0.5 V step to 0.1%, both chop states (schematic) | at most 60 ns | 43.96 ns (29.52 at tt) | ss_1v62_m40 | met |
+| Settling of a step that ends at +0.8 V (schematic) | printed | 42.82 ns | ss_1v62_m40 | printed |
+| Summing-node jump left when the short opens (schematic) | at most 2% | 0.082% | ff_1v98_m40 | met |
+| Reference charge per cycle, spread over -0.3, 0, +0.3 V (schematic) | at most 1% | 0.758% | ss_1v62_m40 | met |
+| First-integrator noise, SNR with ideal quantization (schematic, estimate) | at least 80 dB | 78.50 dB (79.62 at tt) | ff_1v98_85 | missed after three attempts, listed in signoff/pending |
+| ota1 phase margin, both phases and both chop states (schematic) | at least 60 deg | 85.2 deg | ff_1v98_m40 | met |
 | ota2 phase margin (schematic) | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
-| Boost outputs after p2d, crossings (schematic) | at most 1 | 1 | ss_1v62_m40, ff corners | met |
-| Boost outputs in phase 1 after the chop edge, crossings (schematic) | at most 1 | 2 | every corner | missed, listed in signoff/pending |
-| ota1 output common mode after p2d and the chop edge, crossings (schematic) | at most 1 | 4 | ff_1v98_m40 | missed, listed in signoff/pending |
+| Boost outputs after p2d, crossings (schematic) | at most 1 | 1 | tt, ss_1v62_m40, ff corners | met |
+| Boost outputs in phase 1 after the chop edge, crossings (schematic) | at most 1 | 2 | ss_1v62_m40, ff corners | missed after three attempts, listed in signoff/pending |
+| ota1 output common mode after p2d and the chop edge, crossings (schematic) | at most 1 | 4 | ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
 | ota1 and ota2 common mode in the CMFB fixtures, crossings (schematic) | at most 1 | 0 | | met |
 | Bias current after a 1 us supply ramp and from the zero-current state (schematic) | at least 2 uA | 6.37 uA | ss_1v62_m40 | met |
-| Whole modulator, DC input as density, error (schematic) | at most 1% FS | 0.833% FS (0.741% at tt) | ss_1v62_85, vin = -0.3 V | met |
-| Power at tt, supply and references (schematic) | at most 1.7 mW | 1.453 mW (2.55 at ff_1v98_85, not a limit) | | met |
+| Whole modulator, DC input as density, error (schematic) | at most 1% FS | 0.803% FS (0.710% at tt) | ss_1v62_m40, vin = -0.3 V | met |
+| Power at tt, supply and references (schematic) | at most 1.7 mW | 1.464 mW (2.56 at ff_1v98_85, not a limit) | | met |
 | Reference selects on together (schematic) | 0 ns | 0 ns | | met |
 | Model density against the transistors, model SNDR | | not measured | | the model is not built yet |
 | Decimation filter rows | | not measured | | not built yet |
@@ -67,22 +67,21 @@ Bit density at tt_1v80_27 from the same run:
 
 | vin | density | error | vrefp current | vrefn current |
 |---|---|---|---|---|
-| -0.3 V | 0.24630 | 0.741% FS | 3.883 uA | -3.823 uA |
-| 0 V | 0.50000 | 0.000% FS | 3.872 uA | -3.815 uA |
-| +0.3 V | 0.75370 | 0.741% FS | 3.882 uA | -3.823 uA |
+| -0.3 V | 0.24660 | 0.679% FS | 3.878 uA | -3.815 uA |
+| 0 V | 0.50015 | 0.031% FS | 3.871 uA | -3.810 uA |
+| +0.3 V | 0.75355 | 0.710% FS | 3.875 uA | -3.815 uA |
 
 The error at +-0.3 V is mostly the fixed droop of the references: each pin gives Cs1 x 0.3 V a cycle plus switch
 charge through its 1 kOhm, and the triangular window over 160 bits adds up to 0.11%.
 
 Estimates of the ideal loop with ota1's measured gain against output (shared/scripts/loop_estimate.py, a design aid
-and not a sign-off figure, run as it is with its own capacitor values on the gain sweeps of
-`signoff sim signoff/sorrel.toml ota1` at commit 07c14f7, whose ota1 differs from the final one only in the
-width of its demodulator switches): 84.7 dB at tt, 85.4 dB at ss_1v62_m40, 85.8 dB at ss_1v62_85, 84.5 dB at
-ff_1v98_m40 and 84.8 dB at ff_1v98_85.
+and not a sign-off figure, run as it is with its own capacitor values on the gain sweeps that the ota1 bench wrote
+in the same run at 37fb7c1): 85.58 dB at tt, 84.81 dB at ss_1v62_m40, 84.48 dB at ss_1v62_85, 84.70 dB at
+ff_1v98_m40 and 85.07 dB at ff_1v98_85, with no cycle beyond the measured curve.
 
-That `.ci/run` took 28 minutes 39 seconds in `make test` on 8 cores, almost all of it in `signoff run`. The ota1
-bench, which runs both chop states, takes about 2 CPU minutes a run, and its 65 runs (60 of them mismatch samples)
-fill the first 20 minutes; the 15 mod runs take most of the rest.
+That `signoff run` took 34 minutes 9 seconds on 8 cores, with two single-corner step runs and three noise runs
+beside it for part of the time. The ota1 bench, which runs both chop states, takes about 2 CPU minutes a run, and its 65 runs (60 of
+them mismatch samples) take most of the first 20 minutes; the 15 mod runs take most of the rest.
 
 ## Blocks
 
@@ -100,8 +99,9 @@ Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
 | stage2 | `ip/stage2.spice` | Cs2 = Cd2 = 0.25 pF per side, its bottom-plate short on p2, ota2 |
 | sorrel | `ip/sorrel.spice` | the top level (vdd vss vinp vinn vrefp vrefn vcm clk dout) |
 
-Cs1 is 1.75 pF, between the 1.5 pF that keeps the references' droop low and the 2 pF that keeps kT/C low. The noise
-bench and doc/noise.md give the noise lines at that value.
+Cs1 is 1.75 pF, between the 1.5 pF that keeps the references' droop low and the 2 pF that keeps kT/C low. At 2 pF
+the noise estimate gains only 0.3 dB (doc/noise.md) for 14% more droop against the 1% DC limit. The noise bench and
+doc/noise.md give the noise lines at 1.75 pF.
 
 ## Pins and levels
 

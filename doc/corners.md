@@ -16,9 +16,9 @@ signoff/sorrel.toml, so every row is judged as in CI.
 
 The bias, clkgen, quant and ota2 rows come from one `make crossings` at commit f5f931d (schematic). That run was
 stopped during the ota1 bench, because the crossing configuration also took ota1's 30-sample mismatch rows at each
-crossing, so `make crossings` now passes `--samples 0`. The ota1, noise, refcharge and step rows come from
-`signoff sim crossings/crossings.toml BENCH --corner` (the four crossings, `--samples 0`) at commit e387b8a, whose
-circuits are those of f5f931d. The mod bench is not run at the crossings.
+crossing, so `make crossings` now passes `--samples 0`. Those four blocks have not changed since. The ota1, noise,
+refcharge and step rows come from `make crossings CROSSING_BENCHES="ota1 noise refcharge step"` at commit 37fb7c1
+(input pair W/L 140/0.5), 5 minutes 52 seconds. The mod bench is not run at the crossings.
 
 | Row | Limit | ss_1v98_m40 | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh |
 |---|---|---|---|---|---|
@@ -39,22 +39,25 @@ circuits are those of f5f931d. The mod bench is not run at the crossings.
 
 | Row | Limit | ss_1v98_m40 | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh |
 |---|---|---|---|---|---|
-| ota1_gain | at least 72 dB | met | 72.19 dB, met by 0.2 dB | met | met |
-| ota1_gain_wide | at least 60 dB | met | **53.96 dB, missed** | met | met |
-| ota1_pm | at least 60 deg | met, 80.1 to 90.4 deg | | | |
+| ota1_gain | at least 72 dB | 87.43 dB | 74.50 dB | 84.97 dB | 82.97 dB |
+| ota1_gain_wide | at least 60 dB | 86.70 dB | **56.50 dB, missed** | 81.46 dB | 80.78 dB |
+| ota1_pm | at least 60 deg | met, 79.7 to 91.5 deg | | | |
 | ota1_op_cm, ota1 CMFB rings | | met | met | met | met |
-| int1_settle | at most 60 ns | 38.26 ns | 30.07 ns | 30.53 ns | 42.71 ns |
-| short_residual | at most 2% | met, 0.038 to 0.149% | | | |
-| boost_ringing | at most 1 | met, 0 to 1 | | | |
+| int1_settle | at most 60 ns | 41.24 ns | 25.34 ns | 28.12 ns | 34.60 ns |
+| short_residual | at most 2% | met, 0.027 to 0.073% | | | |
+| boost_ringing | at most 1 | **2, missed** | 1 | 1 | 0 |
 | boost_ringing_chop | at most 1 | 2 | 2 | 2 | 2 |
-| int1_cm_ringing | at most 1 | 4 | missed, 2 to 4 over the four | | |
-| ref_charge_spread | at most 1% | met, 0.50 to 0.88% (worst ss_1v62_m40_rclow) | | | |
-| noise_snr (estimate from .noise) | at least 80 dB | 80.32 dB | 77.14 dB | 79.00 dB | 78.29 dB |
+| int1_cm_ringing | at most 1 | 3 | 3 | 2 | 3 |
+| ref_charge_spread | at most 1% | met, 0.43 to 0.76% (worst ss_1v62_m40_rclow) | | | |
+| noise_snr (estimate from .noise) | at least 80 dB | 81.05 dB | 78.29 dB | 79.93 dB | 79.25 dB |
 
 ff_1v62_85 is the crossing that matters most for ota1: fast devices at the low supply and hot leave its output
-stacks the least room, and the wide-swing gain falls to 54 dB, under the 60 dB that the swing of y1 at -6 dBFS
-needs. It is listed in signoff/pending and must be mended (or kept as a row) before the corners count as closed.
-The ringing and noise misses are those of the five sign-off corners.
+stacks the least room, and the wide-swing gain falls to 56.5 dB (54.0 dB with the first pair of W/L 70/0.7), under
+the 60 dB that the swing of y1 at -6 dBFS needs. At ss_1v98_m40 the boost outputs cross 1 mV twice after p2d in
+the steps that reach the edge of the swing: the output overshoots by about 80 mV differential after slewing, with
+the common mode 86 mV high, and the boost nodes cross back by 1.0 to 1.1 mV. Both are listed in signoff/pending
+(corners) and must be mended before the corners count as closed. The other ringing and noise misses are those of
+the five sign-off corners.
 
 Note that ota2's gain falls to 45.8 dB at ff_1v62_85, below the 50 dB of the plan. No row holds ota2's gain, and its
 error is shaped by the first integrator, but the model will have to take it into account.

@@ -217,7 +217,9 @@ chopper from 4 to 10 um. At ff_1v98_85 the estimate rose from 77.52 dB (chopper 
 (W 800). The wider pairs also sped the main loop past the boost loops, and the step bench at ss_1v62_m40 then
 counted 2 to 3 boost crossings after p2d (row boost_ringing, at most 1) with a 98 mV overshoot after the edge step;
 halving the boost compensation capacitors made it 3. The pair is W/L 140/0.5 (78.50 dB at ff_1v98_85 on the noise
-bench), where every step row at tt_1v80_27, ss_1v62_m40 and ss_1v62_85 held as before.
+bench), where no step row at tt_1v80_27, ss_1v62_m40 and ss_1v62_85 got worse. At the crossing ss_1v98_m40,
+which CI does not run, even this pair counts 2 boost crossings after p2d (0 to 1 with the first pair,
+doc/corners.md).
 
 ## ota1: the FAn set point moved with the sinks' length
 
@@ -226,3 +228,18 @@ Trying longer sinks, with Xnbn lengthened to match but Xnbl left at 0.5 um, rais
 difference sets the folding node. Xnbl must keep Xnbn's length. With both mirrors matched and the sinks at W/L
 40/0.75, the sinks sat 20 mV above their Vdsat at ss_1v62_85 (0.18 V across, 0.16 V Vdsat) and the estimate at
 ff_1v98_85 was 79.47 dB against 79.40 dB at W/L 55/0.5 with the same W 400 pair, so the sinks stay at 55/0.5.
+
+## step bench: phase-1 crossings after the p1d kick
+
+When p1d closes stage2's input switches, y1 takes a kick of 12 to 30 mV differential and 4 to 11 mV in common mode.
+The first integrator recovers within about 1 ns, undershoots by 1.2 to 1.7 mV, and the common mode then returns
+over 5 to 10 ns with a tail of 1.0 to 1.4 mV before it settles (ss_1v62_85, 2375 to 2394 ns of the step bench);
+the boost nodes follow the output through the cascodes' gate capacitance. Each passage beyond 1 mV is a crossing,
+so the counts are 2 where the tail exceeds 1 mV. Tried on scratch copies with the W/L 140/0.5 pair:
+- a p1d driver of a third of the width (0.5 and 1 um), for a slower edge: 2 boost and 2 common-mode crossings at
+  ss_1v62_m40, as before;
+- the CMFB ground capacitor Xcmg at 0.3 pF instead of 0.6 pF, for a faster common-mode loop in phase 1: 1
+  common-mode crossing at ss_1v62_85, but 2 in every phase 2 window at ss_1v62_m40, so it was not kept;
+- with the W/L 280/0.5 pair, the boost compensation capacitors halved (FAn alone, or both): 2 boost crossings in
+  phase 1 and 3 after p2d at ss_1v62_m40.
+The rows boost_ringing_chop and int1_cm_ringing stay in signoff/pending.

@@ -22,21 +22,42 @@ not silent here.
 
 ## Budget and estimate
 
-Estimates from `signoff sim signoff/sorrel.toml noise` at all five corners at commit f5f931d (schematic, Cs1 of
-1.75 pF), in V2 in band, against the budget of the plan for Cs1 between 1.5 and 2 pF. The two chop states give the
-same figures without mismatch.
+Estimates from `signoff run signoff/sorrel.toml` at commit 37fb7c1 (schematic, Cs1 of 1.75 pF, input pair W/L
+140/0.5, gate chopper of 10 um), in V2 in band, against the budget of the plan for Cs1 between 1.5 and 2 pF. The two
+chop states give the same figures without mismatch.
 
 | Line | Budget | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 |
 |---|---|---|---|---|---|---|
 | kT/C | 1.0e-10 to 0.8e-10 | 7.40e-11 | 5.12e-11 | 7.87e-11 | 6.50e-11 | 9.99e-11 |
-| ota1 thermal | 2.3e-10 to 1.7e-10 | 3.16e-10 | 2.14e-10 | 3.90e-10 | 2.46e-10 | 4.64e-10 |
-| chopped flicker | 2e-11 (all flicker) | 4.35e-11 | 3.03e-11 | 3.80e-11 | 4.84e-11 | 6.00e-11 |
-| unchopped flicker | | 7.67e-11 | 6.18e-11 | 8.79e-11 | 6.32e-11 | 9.44e-11 |
-| total | 5.3e-10 to 4.5e-10 | 5.10e-10 | 3.57e-10 | 5.95e-10 | 4.23e-10 | 7.18e-10 |
-| SNR with quantization | at least 80 dB (row noise_snr) | 78.66 dB | 79.91 dB | 78.09 dB | 79.32 dB | 77.39 dB |
+| ota1 thermal | 2.3e-10 to 1.7e-10 | 2.35e-10 | 1.69e-10 | 2.94e-10 | 1.80e-10 | 3.33e-10 |
+| chopped flicker | 2e-11 (all flicker) | 2.53e-11 | 2.00e-11 | 2.24e-11 | 2.69e-11 | 3.25e-11 |
+| unchopped flicker | | 5.45e-11 | 4.72e-11 | 6.20e-11 | 4.33e-11 | 6.78e-11 |
+| total | 5.3e-10 to 4.5e-10 | 3.89e-10 | 2.88e-10 | 4.57e-10 | 3.15e-10 | 5.33e-10 |
+| SNR with quantization | at least 80 dB (row noise_snr) | 79.62 dB | 80.62 dB | 79.05 dB | 80.32 dB | 78.50 dB |
 
-The row misses at every corner. The four NMOS folding sinks give about 54% of the thermal line and nearly all of the
-chopped flicker, and the FAn amplifiers (Xnanp, Xnann) about 69% of the unchopped flicker, since their noise reaches
-the folding nodes after the demodulator. The thermal line is the one to attack: the sinks' gm at 0.2 V of headroom
-keeps ota1's noise factor high, and more than 40% of the line lies above 100 MHz, so a lower bandwidth at the
-sampled node (a wider p2 switch is the wrong way) or degenerated sinks are the next steps to try.
+The row is met at ss_1v62_m40 and ff_1v98_m40 and missed at the other three corners. The four NMOS folding sinks
+still give 43 to 49% of the thermal line and nearly all of the chopped flicker, and the FAn amplifiers (Xnanp,
+Xnann) about 70% of the unchopped flicker, since their noise reaches the folding nodes after the demodulator. More
+than half of the thermal line lies above 100 MHz.
+
+## Attempts on noise_snr
+
+Each figure is the estimate at ff_1v98_85, the worst corner, from `signoff sim signoff/sorrel.toml noise` on a
+scratch copy, except where a commit is named.
+
+| Attempt | Change | ff_1v98_85 | Outcome |
+|---|---|---|---|
+| 1 | the redesign, pair W/L 70/0.7, chopper 4 um (commit f5f931d) | 77.39 dB | first recorded figure |
+| 2 | pair W/L 140/0.5 to 800/0.5, chopper 4 to 10 um | 78.50 dB at 140/0.5, 79.14 at 280/0.5, 79.40 at 400/0.5, 79.80 at 800/0.5 | 140/0.5 with 10 um kept (commit 37fb7c1); the wider pairs made the boost outputs ring at ss_1v62_m40 (doc/failures.md) |
+| 3 | Cs1 2 pF and Cf1 4 pF, with the pair of attempt 2 | 78.79 dB (79.89 at tt, 79.29 at ss_1v62_85) | not kept: 0.3 dB for 14% more reference droop against the 1% DC limit (mod_dc 0.80% now) |
+
+Why the row is out of reach with this topology: the sampled thermal noise of a single-stage OTA in the integrator
+goes as its noise factor times kT over its load capacitance, not as its gm, since a larger gm lowers the density and
+widens the band by the same factor. At tt_1v80_27 the flat density at the top plates fell from 3.05e-16 to
+1.04e-16 V2/Hz from attempt 1 to a 560/0.5 pair, while the band grew from about 70 to about 150 MHz. The kit's NMOS gives about twice the thermal noise per unit gm
+of its PMOS LVT near a Vds of 0.25 V (a single device under .noise at 220 uA, 2.0 to 2.2 times 4kT gm for W/L 27.5/0.5
+to 110/1), and the sinks must carry the tail and the cascode current, so they keep 43 to 49% of the thermal
+line within the headroom of 1.62 V. At ff_1v98_85 the kT/C line alone is 29% of the 3.47e-10 V2 that 80 dB allows. What would reach the
+row is more capacitance with proportionally more current (Cs1 and Cf1 up, the tail and sinks up, within the 1.7 mW
+power limit) together with references that droop less, or a topology whose sinks add transconductance (a recycling
+folded cascode); neither is built here.

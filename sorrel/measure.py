@@ -12,13 +12,18 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_text(path):
+    """The whole of a text file that a deck wrote, or a MeasureError that names it."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = read_text(path).splitlines()
     if not lines:
         raise MeasureError(f"{path}: empty file")
     names = lines[0].split()

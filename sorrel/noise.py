@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from sorrel.measure import MeasureError
+from sorrel.measure import MeasureError, read_text
 
 BOLTZMANN = 1.380649e-23
 CHOP_FREQUENCY = 3.072e6
@@ -24,11 +24,7 @@ LINES = ("kt_c_v2", "ota1_thermal_v2", "chopped_flicker_v2", "unchopped_flicker_
 
 def read_raw(path):
     """Frequency and every real vector of an ASCII raw file written by ngspice after .noise."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path)
     head, marker, body = text.partition("\nValues:\n")
     if not marker:
         raise MeasureError(f"{path}: no Values section, not an ASCII raw file")
@@ -73,11 +69,7 @@ def read_raw(path):
 
 def read_values(path):
     """name = number lines of a small file that the deck writes."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    lines = read_text(path).splitlines()
     values = {}
     for line in lines:
         if not line.strip():

@@ -80,8 +80,10 @@ in the same run at 37fb7c1): 85.58 dB at tt, 84.81 dB at ss_1v62_m40, 84.48 dB a
 ff_1v98_m40 and 85.07 dB at ff_1v98_85, with no cycle beyond the measured curve.
 
 That `signoff run` took 34 minutes 9 seconds on 8 cores, with two single-corner step runs and three noise runs
-beside it for part of the time. The ota1 bench, which runs both chop states, takes about 2 CPU minutes a run, and its 65 runs (60 of
-them mismatch samples) take most of the first 20 minutes; the 15 mod runs take most of the rest.
+beside it for part of the time. A clean-clone `.ci/run` at 69041d0 (the same circuits, with an empty HOME) ended
+SIGNOFF OPEN with exit 0 and the same figures; its `make test` took 2465 s (41 minutes), with two single-corner
+step runs beside it for about 4 minutes. The ota1 bench, which runs both chop states, fills the first 17 minutes
+with its 65 runs (60 of them mismatch samples), and the 15 mod runs, which start last, the final 14.5 minutes.
 
 ## Blocks
 

@@ -233,7 +233,8 @@ ff_1v98_85 was 79.47 dB against 79.40 dB at W/L 55/0.5 with the same W 400 pair,
 
 When p1d closes stage2's input switches, y1 takes a kick of 12 to 30 mV differential and 4 to 11 mV in common mode.
 The first integrator recovers within about 1 ns, undershoots by 1.2 to 1.7 mV, and the common mode then returns
-over 5 to 10 ns with a tail of 1.0 to 1.4 mV before it settles (ss_1v62_85, 2375 to 2394 ns of the step bench);
+over 5 to 10 ns with a tail of 1.0 to 1.4 mV before it settles (step bench at ss_1v62_85 on a scratch copy
+with the circuit of 37fb7c1, 2375 to 2394 ns, and at tt_1v80_27 at cba6f0d, 4160 to 4164 ns);
 the boost nodes follow the output through the cascodes' gate capacitance. Each passage beyond 1 mV is a crossing,
 so the counts are 2 where the tail exceeds 1 mV. Tried on scratch copies with the W/L 140/0.5 pair:
 - a p1d driver of a third of the width (0.5 and 1 um), for a slower edge: 2 boost and 2 common-mode crossings at
@@ -242,4 +243,9 @@ so the counts are 2 where the tail exceeds 1 mV. Tried on scratch copies with th
   common-mode crossing at ss_1v62_85, but 2 in every phase 2 window at ss_1v62_m40, so it was not kept;
 - with the W/L 280/0.5 pair, the boost compensation capacitors halved (FAn alone, or both): 2 boost crossings in
   phase 1 and 3 after p2d at ss_1v62_m40.
-The rows boost_ringing_chop and int1_cm_ringing stay in signoff/pending.
+- the CMFB ground capacitor at 0.45 pF: 2 boost and 2 common-mode crossings at ss_1v62_m40 and 2 and 4 at
+  ff_1v98_m40, as with 0.6 pF.
+At ff_1v98_m40 the count of 4 comes from the steps that slew: the output common mode rises by about 28 mV while the
+output slews (step bench at ff_1v98_m40 in the run at 37fb7c1, 2456 to 2461 ns), and the common-mode loop then undershoots by 1.8 mV (about 6%) with a tail of some
+10 ns, so a common-mode loop with less overshoot, or slewing that moves the common mode less, is what the row
+needs. The rows boost_ringing_chop and int1_cm_ringing stay in signoff/pending.

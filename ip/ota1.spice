@@ -13,7 +13,7 @@ Xpbd vbnl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568
 Xnbd vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate of Xnlspp and Xnldpp, same L
 
 * input chopper, NMOS only at 0.3 V; pc and pcb break before make
-Xmsp gatep pc inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 ohm at tt; its thermal noise sits at the pair's gate, and 4 um gave 4% of the sampled noise
+Xmsp gatep pc inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 ohm at tt; its thermal noise sits at the pair's gate, and 4 um cost 0.18 dB of noise_snr at ff_1v98_85
 Xmsn gaten pc inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xmsp
 Xmxp gaten pcb inp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xmsp
 Xmxn gatep pcb inn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as Xmsp

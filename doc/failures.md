@@ -210,16 +210,15 @@ mismatch is judged at the slow sign-off corners, as the specification states it.
 
 ## ota1: a wider pair made the boost outputs ring
 
-The noise bench showed the four folding sinks giving about half of ota1's sampled thermal noise, and the kit's NMOS
-gives about twice the thermal noise per unit gm near Vds of 0.25 V that its PMOS LVT gives, so the second attempt on
-noise_snr referred the sinks to more gm: the pair went from W/L 70/0.7 to W/L 280/0.5 up to 800/0.5, and the gate
-chopper from 4 to 10 um. At ff_1v98_85 the estimate rose from 77.52 dB (chopper alone) to 79.14 (W 280) and 79.80
-(W 800). The wider pairs also sped the main loop past the boost loops, and the step bench at ss_1v62_m40 then
-counted 2 to 3 boost crossings after p2d (row boost_ringing, at most 1) with a 98 mV overshoot after the edge step;
-halving the boost compensation capacitors made it 3. The pair is W/L 140/0.5 (78.50 dB at ff_1v98_85 on the noise
-bench), where no step row at tt_1v80_27, ss_1v62_m40 and ss_1v62_85 got worse. At the crossing ss_1v98_m40,
-which CI does not run, even this pair counts 2 boost crossings after p2d (0 to 1 with the first pair,
-doc/corners.md).
+The noise bench showed the four folding sinks giving about half of ota1's sampled thermal noise, and a single sink
+device under .noise gave 2.0 to 2.2 times 4kT gm, so the second attempt on noise_snr referred the sinks to more gm:
+the pair went from W/L 70/0.7 to 140/0.5, 200/0.5, 280/0.5, 400/0.5, 560/0.5 and 800/0.5, and the gate chopper from
+4 to 10 um. At ff_1v98_85 the estimate rose from 77.52 dB (chopper alone) to 79.14 (W 280) and 79.80 (W 800). The
+wider pairs also sped the main loop past the boost loops, and the step bench at ss_1v62_m40 then counted 2 to 3
+boost crossings after p2d (row boost_ringing, at most 1); with W 280 and FAn's compensation capacitor halved, the
+edge step overshot by 98 mV and the count was 3. The pair is W/L 140/0.5 (78.50 dB at ff_1v98_85 on the noise
+bench), where no step row at tt_1v80_27, ss_1v62_m40 and ss_1v62_85 got worse. At the crossing ss_1v98_m40, which CI
+does not run, even this pair counts 2 boost crossings after p2d (0 to 1 with the first pair, doc/corners.md).
 
 ## ota1: the FAn set point moved with the sinks' length
 
@@ -232,20 +231,21 @@ ff_1v98_85 was 79.47 dB against 79.40 dB at W/L 55/0.5 with the same W 400 pair,
 ## step bench: phase-1 crossings after the p1d kick
 
 When p1d closes stage2's input switches, y1 takes a kick of 12 to 30 mV differential and 4 to 11 mV in common mode.
-The first integrator recovers within about 1 ns, undershoots by 1.2 to 1.7 mV, and the common mode then returns
-over 5 to 10 ns with a tail of 1.0 to 1.4 mV before it settles (step bench at ss_1v62_85 on a scratch copy
-with the circuit of 37fb7c1, 2375 to 2394 ns, and at tt_1v80_27 at cba6f0d, 4160 to 4164 ns);
-the boost nodes follow the output through the cascodes' gate capacitance. Each passage beyond 1 mV is a crossing,
-so the counts are 2 where the tail exceeds 1 mV. Tried on scratch copies with the W/L 140/0.5 pair:
+The first integrator recovers within about 1 ns, undershoots by 1.2 to 1.7 mV, and the common mode then returns over
+5 to 10 ns with a tail of 1.0 to 1.4 mV before it settles (step bench at ss_1v62_85 on a scratch copy with the
+circuit of 37fb7c1, 2375 to 2394 ns, and at tt_1v80_27 at cba6f0d, 4160 to 4164 ns); the boost nodes follow the
+output through the cascodes' gate capacitance. Each passage beyond 1 mV is a crossing, so the counts are 2 where the
+tail exceeds 1 mV. Tried on scratch copies with the W/L 140/0.5 pair:
 - a p1d driver of a third of the width (0.5 and 1 um), for a slower edge: 2 boost and 2 common-mode crossings at
   ss_1v62_m40, as before;
 - the CMFB ground capacitor Xcmg at 0.3 pF instead of 0.6 pF, for a faster common-mode loop in phase 1: 1
   common-mode crossing at ss_1v62_85, but 2 in every phase 2 window at ss_1v62_m40, so it was not kept;
 - with the W/L 280/0.5 pair, the boost compensation capacitors halved (FAn alone, or both): 2 boost crossings in
-  phase 1 and 3 after p2d at ss_1v62_m40.
+  phase 1 and 3 after p2d at ss_1v62_m40;
 - the CMFB ground capacitor at 0.45 pF: 2 boost and 2 common-mode crossings at ss_1v62_m40 and 2 and 4 at
   ff_1v98_m40, as with 0.6 pF.
 At ff_1v98_m40 the count of 4 comes from the steps that slew: the output common mode rises by about 28 mV while the
-output slews (step bench at ff_1v98_m40 in the run at 37fb7c1, 2456 to 2461 ns), and the common-mode loop then undershoots by 1.8 mV (about 6%) with a tail of some
-10 ns, so a common-mode loop with less overshoot, or slewing that moves the common mode less, is what the row
-needs. The rows boost_ringing_chop and int1_cm_ringing stay in signoff/pending.
+output slews (step bench at ff_1v98_m40 in the run at 37fb7c1, 2456 to 2461 ns), and the common-mode loop then
+undershoots by 1.8 mV (about 6%) with a tail of some 10 ns, so a common-mode loop with less overshoot, or slewing
+that moves the common mode less, is what the row needs. The rows boost_ringing_chop and int1_cm_ringing stay in
+signoff/pending.

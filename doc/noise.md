@@ -53,11 +53,11 @@ scratch copy, except where a commit is named.
 
 Why the row is out of reach with this topology: the sampled thermal noise of a single-stage OTA in the integrator
 goes as its noise factor times kT over its load capacitance, not as its gm, since a larger gm lowers the density and
-widens the band by the same factor. At tt_1v80_27 the flat density at the top plates fell from 3.05e-16 to
-1.04e-16 V2/Hz from attempt 1 to a 560/0.5 pair, while the band grew from about 70 to about 150 MHz. The kit's NMOS gives about twice the thermal noise per unit gm
-of its PMOS LVT near a Vds of 0.25 V (a single device under .noise at 220 uA, 2.0 to 2.2 times 4kT gm for W/L 27.5/0.5
-to 110/1), and the sinks must carry the tail and the cascode current, so they keep 43 to 49% of the thermal
-line within the headroom of 1.62 V. At ff_1v98_85 the kT/C line alone is 29% of the 3.47e-10 V2 that 80 dB allows. What would reach the
-row is more capacitance with proportionally more current (Cs1 and Cf1 up, the tail and sinks up, within the 1.7 mW
-power limit) together with references that droop less, or a topology whose sinks add transconductance (a recycling
-folded cascode); neither is built here.
+widens the band by the same factor. At tt_1v80_27 the flat density at the top plates fell from 3.05e-16 to 1.04e-16
+V2/Hz from attempt 1 to a 560/0.5 pair, while the band grew from about 70 to about 150 MHz. The kit's NMOS is noisy
+for its gm: a single device under .noise at ff, 85 C and 220 uA gave 2.0 to 2.2 times 4kT gm for W/L 27.5/0.5 to
+110/1 and for Vds from 0.15 to 0.9 V. The sinks must carry the tail and the cascode current, so they keep 43 to 49%
+of the thermal line within the headroom of 1.62 V. At ff_1v98_85 the kT/C line alone is 29% of the 3.47e-10 V2 that
+80 dB allows. What would reach the row is more capacitance with proportionally more current (Cs1 and Cf1 up, the
+tail and sinks up, within the 1.7 mW power limit) together with references that droop less, or a topology whose
+sinks add transconductance (a recycling folded cascode); neither is built here.

@@ -6,7 +6,7 @@ INPUTS := -0.3,0,0.3
 CROSSINGS := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh
 CROSSING_BENCHES := bias clkgen quant ota2 ota1 noise refcharge step
 
-.PHONY: typ corners mc crossings layout pex sndr datasheet test
+.PHONY: typ corners mc crossings gds layout pex sndr datasheet test
 
 # signoff sim exits non-zero while the model's match_pct row of the same bench is not measured, so these
 # targets check instead that every run printed its density.
@@ -36,10 +36,28 @@ crossings:
 	    | tee -a build/crossings.log" || status=1; \
 	done; exit $$status
 
-layout pex sndr datasheet:
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic reads stdin once its script ends, so it gets /dev/null and a failed build leaves no GDS.
+gds:
+	@mkdir -p build/layout
+	@rm -f build/layout/ota1.gds
+	$(MAGIC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1 || { tail -20 build/layout/ota1.log >&2; exit 1; }
+	@test -s build/layout/ota1.gds || { echo "make gds: Magic wrote no GDS, see build/layout/ota1.log" >&2; exit 1; }
+
+layout: gds
+	signoff run signoff/ota1.toml --only drc,lvs
+
+# Magic's netlist has each finger as a device; the benches of sorrel.toml simulate the merged copy.
+pex: gds
+	signoff extract signoff/ota1.toml ota1
+	@test -s build/extracted/ota1.spice || { echo "make pex: no extracted netlist" >&2; exit 1; }
+	python3 layout/merge.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
+
+sndr datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
-test:
+test: pex
 	@echo "open items, signoff/pending:"; cat signoff/pending
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

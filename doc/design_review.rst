@@ -218,3 +218,49 @@ either reference is connected, which ``ref_charge_spread`` gates.
      - Cs1 chosen from the noise and mod benches, 1.75 pF: at 2 pF (Cf1 4 pF) the noise estimate gained 0.3 dB
        (78.79 dB at ff_1v98_85, doc/noise.md) for 14% more reference droop against mod_dc's 1%.
      - Rows ``noise_snr`` and ``mod_dc`` at every corner.
+
+Drawn core and mismatch
+-----------------------
+
+The mismatch rows (``ota1_gain_mc`` and ``ota1_cm_mc``, 30 samples at both slow corners) draw the kit's random
+mismatch for each device of the netlist they simulate, which is now the extraction of the drawn core. They do not
+see gradients across the die, so the layout's part is to keep gradients and wiring from adding an offset that the
+samples cannot show. Each matched group is placed so that its members share one centroid:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Group
+     - Arrangement
+     - Why it matters
+   * - Input pair Xpinp, Xpinn
+     - Four units each of ten 3.5 um fingers, two rows ABBA over BAAB, a two-finger dummy at each row end, in
+       its own well tied to tail.
+     - The pair's offset is chopped, but its mismatch sets the charge injected at each chop edge and the residual
+       that ringing leaves.
+   * - Folding sinks Xnsfp, Xnscp, Xnsfn, Xnscn
+     - Sixteen two-finger units, ABCDDCBA over CDABBADC, dummies at the ends, Xnbn beside them in the same
+       orientation.
+     - The sinks' mismatch is the largest input-referred offset before the chopper removes it, and sets the
+       common-mode error that ``ota1_cm_mc`` judges.
+   * - Top sources Xptp, Xptn with the bias mirrors
+     - Two rows of twelve two-finger units, ABBAABBAABBA over its complement, the mirrors Xpdio, Xpbn and Xpbd at
+       the row ends with dummies.
+     - These come after the demodulator, so their mismatch is not chopped and adds directly to offset and to the
+       common-mode error.
+   * - Cascodes Xncp, Xncn and Xpcp, Xpcn
+     - Interdigitated ABBA rows with dummies.
+     - Their mismatch moves the gain of each side, which ``ota1_gain_mc`` judges.
+   * - Cf1 arrays
+     - Four units in a column per side, the two columns mirrored about the core's axis, top plates on the summing
+       nodes.
+     - A Cf1 mismatch between the sides is a gain error of the first integrator that the loop tolerates; the
+       mirrored arrays keep its gradient part equal.
+
+The extraction confirms the symmetry of the wiring: the pair's gate-to-drain couplings agree within 0.4% (gaten to
+sinkp 6.86 fF, gatep to sinkn 6.89 fF), the total wiring capacitance of sinkp and sinkn within 0.1% (86.92 and
+86.95 fF), and that of gatep and gaten within 0.5% (35.89 and 35.72 fF), read from ``make pex``'s netlist of the
+committed layout. The folding nodes differ by 3.5% (53.3 and 51.4 fF) and the top-source drains by 1.6%, which the
+loop sees as a small difference in the two sides' poles, not as offset. The figures of the mismatch rows on the
+extracted core are in the README.

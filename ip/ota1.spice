@@ -1,7 +1,7 @@
 * ota1: chopped, gain-boosted folded cascode with switched-capacitor CMFB
 .include tgate.spice
 .include tgate_lvt.spice
-.subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb
+.subckt ota1 vdd vss inp inn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb sump sumn
 
 * bias mirrors
 Xpdio ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ takes ibias; W/L 24, so the top sources get about twice the first cut's W/L
@@ -80,9 +80,18 @@ Xccpp zcpp vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ about 60 fF, FAp crossov
 Xrzpn pboost_n zcpn vss sky130_fd_pr__res_high_po w=0.35 l=14 $ same as Xrzpp
 Xccpn zcpn vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ same as Xccpp
 
-* feedback capacitors
-Xcfp outp inn sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83 $ Cf1, 3.5 pF
-Xcfn outn inp sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83 $ Cf1, 3.5 pF
+* feedback capacitors, four units each
+* The top plates face the summing nodes, so the bottom plate's substrate capacitance loads the
+* output. They are brought out as sump and sumn and joined to inp and inn one level up, which
+* leaves a place to break the loop in the testbench.
+Xcfp1 sumn outp sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29 $ Cf1 in four units, since the kit's MIM is at most 30 um a side; 3.36 pF, and the extraction adds 0.15 pF of plate-edge coupling for 2 Cs1
+Xcfp2 sumn outp sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
+Xcfp3 sumn outp sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
+Xcfp4 sumn outp sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
+Xcfn1 sump outn sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
+Xcfn2 sump outn sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
+Xcfn3 sump outn sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
+Xcfn4 sump outn sky130_fd_pr__cap_mim_m3_1 w=20.29 l=20.29
 
 * switched-capacitor CMFB
 Xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 0.1 pF sense capacitor
@@ -102,34 +111,4 @@ Xsotn cmtn outn p2 p2b vdd vss tgate_lvt wn=1 wp=2 $ same as Xsrtp
 Xsobp cmbp cmfb p2 p2b vdd vss tgate_lvt wn=2 wp=4 $ same as Xsrbp
 Xsobn cmbn cmfb p2 p2b vdd vss tgate_lvt wn=2 wp=4 $ same as Xsrbp
 
-* wire loads until drawn
-Cwvbn vbn vss 10f
-Cwvbpl vbpl vss 3f
-Cwvbnl vbnl vss 3f
-Cwtail tail vss 25f
-Cwgatep gatep vss 10f
-Cwgaten gaten vss 10f
-Cwsinkp sinkp vss 15f
-Cwsinkn sinkn vss 15f
-Cwfoldp foldp vss 10f
-Cwfoldn foldn vss 10f
-Cwtopp topp vss 15f
-Cwtopn topn vss 15f
-Cwnboost_p nboost_p vss 5f
-Cwnboost_n nboost_n vss 5f
-Cwpboost_p pboost_p vss 5f
-Cwpboost_n pboost_n vss 5f
-Cwlsnp lsnp vss 2f
-Cwlsnn lsnn vss 2f
-Cwlspp lspp vss 2f
-Cwlspn lspn vss 2f
-Cwzcnp zcnp vss 2f
-Cwzcnn zcnn vss 2f
-Cwzcpp zcpp vss 2f
-Cwzcpn zcpn vss 2f
-Cwcmfb cmfb vss 10f
-Cwcmtp cmtp vss 2f
-Cwcmtn cmtn vss 2f
-Cwcmbp cmbp vss 2f
-Cwcmbn cmbn vss 2f
 .ends ota1

@@ -24,7 +24,7 @@ Xtopvn topn vcm p1 p1b vdd vss tgate
 Xtopsp topp sumn p2 p2b vdd vss tgate
 Xtopsn topn sump p2 p2b vdd vss tgate
 
-Xota vdd vss sump sumn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb ota1
+Xota vdd vss sump sumn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb sump sumn ota1
 
 * wire and bottom-plate loads until drawn
 Cwbotp botp vss 40f

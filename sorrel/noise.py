@@ -1,7 +1,6 @@
 """In-band noise of the first integrator from .noise spectra of its phase-2 network, in each chop state."""
 
 import argparse
-import fnmatch
 import math
 import os
 import sys
@@ -147,19 +146,64 @@ def instance(path):
     return path.rsplit(".", 1)[0] if "." in path else path
 
 
-def classify(paths, ota, chopped):
-    """(chopped, unchopped) element paths of the OTA instance, by instance name patterns."""
+def subckt_nets(path, name):
+    """{instance name in lower case: its nets} for the devices and instances of one subcircuit.
+
+    Works on the schematic and on Magic's extraction alike, since the extraction renumbers devices
+    but keeps the net names.
+    """
+    lines = []
+    for raw in read_text(path).splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    body = None
+    instances = {}
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            body = True
+            continue
+        if body is None:
+            continue
+        if keyword.startswith(".ends"):
+            break
+        if keyword[0] in "xm":
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+            if not nets:
+                raise MeasureError(f"{path}: instance {words[0]} has no nets")
+            instances[keyword] = {net.lower() for net in nets}
+    if body is None:
+        raise MeasureError(f"{path}: no subcircuit {name}")
+    if not instances:
+        raise MeasureError(f"{path}: subcircuit {name} holds no devices")
+    return instances
+
+
+def classify(paths, ota, instances, chopped_nets, demodulated_nets):
+    """(chopped, unchopped) element paths of the OTA instance, by the nets of each device.
+
+    A device is chopped when it touches a net between the two choppers and none after the demodulator.
+    """
     inside = [path for path in paths if path.startswith(ota + ".")]
     if not inside:
         raise MeasureError(f"no device of {ota} in the spectra")
-
-    def matches(path, pattern):
-        return fnmatch.fnmatchcase(instance(path), pattern) or fnmatch.fnmatchcase(path, pattern)
-
-    for pattern in chopped:
-        if not any(matches(path, pattern) for path in inside):
-            raise MeasureError(f"chopped pattern '{pattern}' matches no device of {ota}")
-    hits = [path for path in inside if any(matches(path, pattern) for pattern in chopped)]
+    chopped_nets = {net.lower() for net in chopped_nets}
+    demodulated_nets = {net.lower() for net in demodulated_nets}
+    hits = []
+    for path in inside:
+        name = path[len(ota) + 1:].split(".", 1)[0]
+        if name not in instances:
+            raise MeasureError(f"{path}: no instance {name} in the netlist")
+        nets = instances[name]
+        if nets & chopped_nets and not nets & demodulated_nets:
+            hits.append(path)
+    for net in chopped_nets:
+        if not any(net in instances[path[len(ota) + 1:].split(".", 1)[0]] for path in hits):
+            raise MeasureError(f"no chopped device of {ota} on {net}")
     return hits, [path for path in inside if path not in hits]
 
 
@@ -220,7 +264,7 @@ def snr_db(total_v2):
     return 10 * math.log10(SIGNAL_V2 / (total_v2 + QUANTIZATION_V2))
 
 
-def budget(frequency, split, ota, chopped, temperature_c, cs1):
+def budget(frequency, split, ota, chopping, temperature_c, cs1):
     """The noise lines of one chop state, in V2 in band, and each line's share by element.
 
     The Cs1 top-plate voltage sampled at the end of phase 2 reaches the input one to one through the shared
@@ -229,7 +273,7 @@ def budget(frequency, split, ota, chopped, temperature_c, cs1):
     add their flicker in band as it is. Only elements inside the OTA instance count: the switches and
     resistors of the network around it make the kT/C line, which comes from Cs1 instead.
     """
-    chopped_paths, unchopped_paths = classify(split, ota, chopped)
+    chopped_paths, unchopped_paths = classify(split, ota, *chopping)
     low, high = WHOLE
     shares = {}
 
@@ -297,8 +341,12 @@ def main(argv=None):
                         help="a chop state and its .noise spectrum, an ASCII raw file")
     parser.add_argument("--values", required=True, help="file with cs1_f and temp_c from the deck")
     parser.add_argument("--ota", default="xdut", help="instance of ota1 in the deck")
-    parser.add_argument("--chopped", action="append", required=True,
-                        help="instance path pattern of chopped devices, for example 'xdut.xpin*'")
+    parser.add_argument("--netlist", required=True, help="the deck's cells, holding the OTA's subcircuit")
+    parser.add_argument("--subckt", default="ota1", help="the OTA's subcircuit")
+    parser.add_argument("--chopped-net", action="append", required=True,
+                        help="a net between the modulator and the demodulator, for example sinkp")
+    parser.add_argument("--demodulated-net", action="append", required=True,
+                        help="a net after the demodulator, for example foldp")
     args = parser.parse_args(argv)
 
     try:
@@ -309,10 +357,12 @@ def main(argv=None):
                 raise MeasureError(f"{args.values}: no {name}")
         if len(args.state) < 2:
             raise MeasureError("give both chop states")
+        instances = subckt_nets(os.path.join(folder, args.netlist), args.subckt)
+        chopping = (instances, args.chopped_net, args.demodulated_net)
         states = {}
         for name, raw in args.state:
             frequency, split = spectra(os.path.join(folder, raw))
-            states[name] = budget(frequency, split, args.ota, args.chopped, values["temp_c"], values["cs1_f"])
+            states[name] = budget(frequency, split, args.ota, chopping, values["temp_c"], values["cs1_f"])
     except MeasureError as error:
         print(f"sorrel.noise: {error}", file=sys.stderr)
         return 1

@@ -70,7 +70,7 @@ Xselnn botn vrefn sp spb vdd 0 tgate
 Xselpn botp vrefn sn snb vdd 0 tgate
 Xselnp botn vrefp sn snb vdd 0 tgate
 
-Xdut vdd 0 sump sumn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb ota1
+Xdut vdd 0 sump sumn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb sump sumn ota1
 
 * second-integrator sampling load, open in phase 2
 Xtop outp cs2_p p1 p1b vdd 0 tgate_lvt

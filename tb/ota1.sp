@@ -43,7 +43,9 @@ Rpd pcs pd 1k
 Rpdb pcbs pdb 1k
 
 * device under test
-Xdut vdd 0 inp inn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb ota1
+* Cf1's top plates come out of the cell as sump and sumn, so they join the summing nodes on the far
+* side of the injection sources and the loop runs see Cf1 in the loop.
+Xdut vdd 0 inp inn outp outn ibias vocm p1 p1b p2 p2b pc pcb pd pdb sum_p sum_n ota1
 
 * Cs1, shared by input and DAC, with its top-plate switches; bottom plates at vcm
 XCsp cap_p vcm sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
@@ -58,21 +60,19 @@ Lrp sum_p vcm 1e9
 Lrn sum_n vcm 1e9
 
 * Loop-gain injection between each summing node and the OTA input (voltage injection at a gate).
-* Vdiff also sets the differential input for the gain sweep.
+* Vdiff also gives the differential input for the gain readings.
 Vdiff dif 0 dc 0 ac 1
 Binp inp sum_p V = 0.5 * (v(dif) + v(offn))
 Binn inn sum_n V = -0.5 * (v(dif) + v(offn))
 
-* Input offset null: a servo in the first operating point, then held as a fixed source so the
-* gain sweep and the loop runs sit at zero differential output.
-Vnullon nullon 0 dc 1
-Vnullfix nullfix 0 dc 0
-Bnull offn 0 V = v(nullon) * (-30) * (v(outp) - v(outn)) + v(nullfix)
-
-* Cf1 sits inside the cell, so the loop runs move it out here: the control section zeroes the
-* cell's own pair and gives this copy its value, and swaps them back before the transient.
-XCfxp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
-XCfxn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=41.83 l=41.83
+* Differential servo: at DC it holds the output at the level of Vtarget, and its pole near 1e-10 Hz
+* leaves the loop open at 1 Hz and above. The clamp keeps the operating point off a false solution
+* with both outputs at the rail.
+Vtarget target 0 dc 0
+Berr err 0 V = v(outp) - v(outn) - v(target)
+Rerr err errslow 1
+Cerr errslow 0 1e9
+Bnull offn 0 V = max(-1m, min(1m, -30 * v(errslow)))
 
 * second-integrator sampling load
 Xtop outp cs2_p p1 p1b vdd 0 tgate_lvt
@@ -85,7 +85,7 @@ XCs2n cs2_n vcm sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 Bcmerr cmerr 0 V = (v(outp) + v(outn))/2 - v(vocm)
 Rint cmerr cmslow 1
 Cint cmslow 0 1e9
-Bserv serv 0 V = 0.7 + 30 * v(cmslow)
+Bserv serv 0 V = max(0, min(vdd, 0.7 + 30 * v(cmslow)))
 Vhold hold 0 dc 1 pwl(0 1 1n 1 2n 0)
 Bhold cmfb 0 I = v(hold) * (v(cmfb) - v(serv))
 
@@ -99,14 +99,13 @@ Ikn 0 outn pwl(0 0 3540n 0 3541n 20u 3546n 20u 3547n 0 4280n 0 4281n 20u 4286n 2
 .control
 set num_threads=1
 save outp outn vocm inp inn sum_p sum_n offn dif
-let cf = @c.xdut.xcfp.c1[capacitance]
-set cfvalue = "$&cf"
 let op_cm_error_mv = 0
 let gain_db = 1e3
 let gain_wide_db = 1e3
+let least_gain = 1e12
+let least_wide = 1e12
 let pm_phase1_deg = 1e3
 let pm_phase2_deg = 1e3
-set worst_sweep = none
 
 * Each chop state in turn: operating point, gain against differential output, loop gain in phase 2
 * and phase 1.
@@ -114,16 +113,13 @@ foreach crossed 0 1
   alter vchop dc = $crossed
   if $crossed = 1
     set state = crossed
+    set curve = ota1_gain_crossed.txt
   else
     set state = straight
+    set curve = ota1_gain_straight.txt
   end
   alter vsel dc = 0
-  alter vnullon dc = 1
-  alter vnullfix dc = 0
-  alter @c.xdut.xcfp.c1[capacitance] = $cfvalue
-  alter @c.xdut.xcfn.c1[capacitance] = $cfvalue
-  alter @c.xcfxp.c1[capacitance] = 1e-18
-  alter @c.xcfxn.c1[capacitance] = 1e-18
+  alter vtarget dc = 0
 
   op
   let tmp_cm = 1000 * abs((v(outp) + v(outn))/2 - v(vocm))
@@ -131,49 +127,44 @@ foreach crossed 0 1
   if tmp_cm gt op_cm_error_mv
     let op_cm_error_mv = tmp_cm
   end
-  let tmp_offset = v(offn)
-  set offset = "$&tmp_offset"
-  alter vnullon dc = 0
-  alter vnullfix dc = $offset
 
-  * A coarse sweep finds the inputs that take the output to +-0.9 V (or its limits), and a
-  * fine one spans them with 150 points.
-  dc Vdiff -1m 1m 10u
-  let vod = v(outp) - v(outn)
-  let vin = v(dif)
-  let below = vod lt -0.9
-  let above = vod gt 0.9
-  let tmp_in_lo = maximum(vin * below - 1 * (1 - below)) - 10e-6
-  let tmp_in_hi = minimum(vin * above + 1 * (1 - above)) + 10e-6
-  if tmp_in_lo lt -1e-3
-    let tmp_in_lo = -1e-3
+  * Gain read at 1 Hz at output levels 0.1 V apart and at the ends, each level reached from its
+  * neighbour. The gain falls smoothly toward the ends, where the least value lies. The
+  * summing nodes' returns are made small meanwhile, so that Cf1 does not close the loop at 1 Hz.
+  alter lrp = 1e-6
+  alter lrn = 1e-6
+  echo "vod gain" > $curve
+  let least_gain = 1e12
+  let least_wide = 1e12
+  foreach level 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8 -0.85
+    alter vtarget dc = $level
+    ac lin 1 1 1
+    let tmp_level = abs(v(outp) - v(outn))
+    echo "$level $&tmp_level" >> $curve
+    if tmp_level lt least_wide
+      let least_wide = tmp_level
+    end
+    if abs($level) le 0.4
+      if tmp_level lt least_gain
+        let least_gain = tmp_level
+      end
+    end
   end
-  if tmp_in_hi gt 1e-3
-    let tmp_in_hi = 1e-3
-  end
-  let tmp_step = (tmp_in_hi - tmp_in_lo) / 150
-  dc Vdiff $&tmp_in_lo $&tmp_in_hi $&tmp_step
-  let vod = v(outp) - v(outn)
-  let gain = abs(deriv(vod))
-  let narrow = abs(vod) le 0.4
-  let wide = abs(vod) le 0.85
-  let tmp_gain = db(minimum(gain * narrow + 1e12 * (1 - narrow)))
-  let tmp_wide = db(minimum(gain * wide + 1e12 * (1 - wide)))
+  alter vtarget dc = 0
+  alter lrp = 1e9
+  alter lrn = 1e9
+  let tmp_gain = db(least_gain)
+  let tmp_wide = db(least_wide)
   echo "gain_db_$state = $&tmp_gain"
   echo "gain_wide_db_$state = $&tmp_wide"
   if tmp_gain lt gain_db
     let gain_db = tmp_gain
-    set worst_sweep = $curplot
   end
   if tmp_wide lt gain_wide_db
     let gain_wide_db = tmp_wide
   end
 
   * loop gain, voltage injection at the OTA inputs
-  alter @c.xdut.xcfp.c1[capacitance] = 1e-18
-  alter @c.xdut.xcfn.c1[capacitance] = 1e-18
-  alter @c.xcfxp.c1[capacitance] = $cfvalue
-  alter @c.xcfxn.c1[capacitance] = $cfvalue
   ac dec 20 1k 10g
   let loop = -(v(sum_p) - v(sum_n)) / (v(inp) - v(inn))
   let loopdb = db(loop)
@@ -211,19 +202,9 @@ if pm_phase2_deg lt pm_deg
 end
 echo "pm_deg = $&pm_deg"
 
-* gain curve of the worse chop state, output and gain as the last two columns
-setplot $worst_sweep
-set wr_singlescale
-set wr_vecnames
-wrdata ota1_gain.txt vod gain
-
 * clocked common-mode feedback, straight chop state
 alter vchop dc = 0
 alter vsel dc = 0
-alter @c.xdut.xcfp.c1[capacitance] = $cfvalue
-alter @c.xdut.xcfn.c1[capacitance] = $cfvalue
-alter @c.xcfxp.c1[capacitance] = 1e-18
-alter @c.xcfxn.c1[capacitance] = 1e-18
 tran 0.5n 4750n
 let cm = (v(outp) + v(outn)) / 2
 meas tran tmp_cm_end find cm at=3330.2n
@@ -236,6 +217,8 @@ meas tran tmp_cm_frozen2 find cm at=4000n
 let clocked = cm * (time le 3330.2n) + tmp_cm_end * (time gt 3330.2n)
 let frozen2 = cm * (time le 4000n) + tmp_cm_frozen2 * (time gt 4000n)
 let frozen1 = cm
+set wr_singlescale
+set wr_vecnames
 wrdata ota1_cm.txt clocked frozen2 frozen1
 .endc
 .end

@@ -8,7 +8,17 @@ from sorrel.measure import MeasureError
 
 FREQUENCY = np.logspace(0, 10, 201)
 K_BOLTZMANN = 1.380649e-23
-CHOPPED = ["xdut.xpin*", "xdut.xns*"]
+NETLIST = """* cells
+.subckt ota1 vdd vss inp inn outp outn ibias
+Xpinp sinkn gatep tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 nf=14
+Xnsfp sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=55
++ l=0.5 nf=5
+Xdsp sinkp pd foldp vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 $ demodulator
+Xptp topp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=1 nf=18
+.ends ota1
+"""
+CHOPPING = ["--netlist", "cells.spice", "--chopped-net", "sinkp", "--chopped-net", "sinkn",
+            "--demodulated-net", "foldp", "--demodulated-net", "foldn"]
 
 # synthetic network: two chopped devices and one unchopped device of ota1, one switch outside it
 PAIR_WHITE = 2e-17
@@ -81,16 +91,15 @@ def write_values(path, cs1=1.75e-12, temp=85):
     path.write_text(f"cs1_f = {cs1:.6e}\ntemp_c = {temp}\n")
 
 
-def run(tmp_path, capsys, states, values=True):
+def run(tmp_path, capsys, states, values=True, netlist=NETLIST):
+    (tmp_path / "cells.spice").write_text(netlist)
     arguments = []
     for name, vectors in states:
         write_raw(tmp_path / f"{name}.raw", vectors)
         arguments += ["--state", name, f"{name}.raw"]
     if values:
         write_values(tmp_path / "values.txt")
-    arguments += ["--values", "values.txt"]
-    for pattern in CHOPPED:
-        arguments += ["--chopped", pattern]
+    arguments += ["--values", "values.txt"] + CHOPPING
     status = noise.main(arguments)
     printed = {}
     for line in capsys.readouterr().out.splitlines():
@@ -104,6 +113,12 @@ def run(tmp_path, capsys, states, values=True):
 def in_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return tmp_path
+
+
+@pytest.fixture
+def chopping(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    return noise.subckt_nets(tmp_path / "cells.spice", "ota1"), ["sinkp", "sinkn"], ["foldp", "foldn"]
 
 
 # integration
@@ -127,9 +142,9 @@ def test_kt_c_known_value():
 
 # the budget lines of a synthetic network
 
-def test_lines_of_known_network():
+def test_lines_of_known_network(chopping):
     split = noise.split_devices(network())
-    lines, _ = noise.budget(FREQUENCY, split, "xdut", CHOPPED, 85, 1.75e-12)
+    lines, _ = noise.budget(FREQUENCY, split, "xdut", chopping, 85, 1.75e-12)
     assert lines["ota1_thermal_v2"] == pytest.approx(pair_thermal_v2(), rel=0.01, abs=0)
     assert lines["chopped_flicker_v2"] == pytest.approx(chopped_flicker_v2(), rel=0.01, abs=0)
     assert lines["unchopped_flicker_v2"] == pytest.approx(top_flicker_v2(), rel=0.01, abs=0)
@@ -138,17 +153,18 @@ def test_lines_of_known_network():
     assert lines["noise_snr_db"] == pytest.approx(10 * math.log10(0.045 / (expected + 1.03e-10)), abs=0.05)
 
 
-def test_switch_outside_ota_is_not_counted():
+def test_switch_outside_ota_is_not_counted(chopping):
     # the switch's white level is larger than the pair's, so counting it would show
     split = noise.split_devices(network())
-    lines, shares = noise.budget(FREQUENCY, split, "xdut", CHOPPED, 85, 1.75e-12)
+    lines, shares = noise.budget(FREQUENCY, split, "xdut", chopping, 85, 1.75e-12)
     assert all(path.startswith("xdut.") for path in shares["ota1_thermal_v2"])
     assert sum(shares["network_v2"].values()) > lines["ota1_thermal_v2"]
 
 
-def test_swapped_split_gives_other_answer():
+def test_swapped_split_gives_other_answer(chopping):
     split = noise.split_devices(network())
-    lines, _ = noise.budget(FREQUENCY, split, "xdut", ["xdut.xpt*"], 85, 1.75e-12)
+    instances, _, demodulated = chopping
+    lines, _ = noise.budget(FREQUENCY, split, "xdut", (instances, ["topp"], demodulated), 85, 1.75e-12)
     assert lines["unchopped_flicker_v2"] > 100 * top_flicker_v2()
     assert lines["chopped_flicker_v2"] < 0.01 * chopped_flicker_v2()
 
@@ -174,7 +190,7 @@ def test_worse_state_in_both_orders(in_folder, capsys, noisier):
 def test_missing_spectrum_fails(in_folder, capsys):
     write_values(in_folder / "values.txt")
     status = noise.main(["--state", "straight", "absent.raw", "--state", "crossed", "absent.raw",
-                         "--values", "values.txt", "--chopped", "xdut.xpin*"])
+                         "--values", "values.txt"] + CHOPPING)
     assert status == 1
     assert "noise_snr_db" not in capsys.readouterr().out
 
@@ -229,10 +245,29 @@ def test_short_frequency_range_fails(tmp_path):
         noise.spectra(path)
 
 
-def test_pattern_that_matches_nothing_fails():
+def test_chopped_net_without_device_fails(chopping):
     split = noise.split_devices(network())
-    with pytest.raises(MeasureError, match="matches no device"):
-        noise.budget(FREQUENCY, split, "xdut", ["xdut.xmod*"], 85, 1.75e-12)
+    instances, _, demodulated = chopping
+    with pytest.raises(MeasureError, match="no chopped device"):
+        noise.budget(FREQUENCY, split, "xdut", (instances, ["sinkp", "modp"], demodulated), 85, 1.75e-12)
+
+
+def test_demodulator_switch_is_not_chopped(chopping):
+    paths = [mos("xdut.xpinp")[2:], mos("xdut.xdsp")[2:], mos("xdut.xnsfp")[2:]]
+    chopped, unchopped = noise.classify(paths, "xdut", *chopping)
+    assert chopped == [paths[0], paths[2]]
+    assert unchopped == [paths[1]]
+
+
+def test_device_missing_from_netlist_fails(chopping):
+    with pytest.raises(MeasureError, match="no instance xmod"):
+        noise.classify([mos("xdut.xmod")[2:]], "xdut", *chopping)
+
+
+def test_netlist_without_the_subcircuit_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("ota1", "ota2"))
+    with pytest.raises(MeasureError, match="no subcircuit ota1"):
+        noise.subckt_nets(tmp_path / "cells.spice", "ota1")
 
 
 def test_capacitor_in_wrong_unit_fails():

@@ -1,7 +1,8 @@
 # Design failures
 
 Each note gives what failed, its cause and the fix. The first group was met while the first cut was built, the
-second while the first integrator was redesigned around a shared Cs1 and a chopped ota1.
+second while the first integrator was redesigned around a shared Cs1 and a chopped ota1, and the third while ota1
+was drawn and its extraction put into the benches.
 
 # First cut
 
@@ -249,3 +250,78 @@ output slews (step bench at ff_1v98_m40 in the run at 37fb7c1, 2456 to 2461 ns),
 undershoots by 1.8 mV (about 6%) with a tail of some 10 ns, so a common-mode loop with less overshoot, or slewing
 that moves the common mode less, is what the row needs. The rows boost_ringing_chop and int1_cm_ringing stay in
 signoff/pending.
+
+# ota1 layout and extraction
+
+## Cf1 too large for one MIM
+
+The kit's MIM generator refuses a side over 30 um, and Cf1 of 3.5 pF needs 41.8 um. Each Cf1 is now four units in a
+column, joined on metal4 (top plates) and metal3 (bottom plates), and the schematic lists the same four units.
+
+## Cf1 5% high when extracted
+
+The first extraction gave 157 fF between the top and bottom plates of each Cf1 array beyond the MIM devices, from
+the top plates' edges and the joining metal4 over the bottom plates, so Cf1 came out at 3.69 pF against 2 Cs1 =
+3.51 pF. The units were trimmed from 20.82 to 20.29 um, which gives 3.36 pF of MIM and 3.51 pF with the extracted
+coupling. Schematic-only runs now see Cf1 4% low.
+
+## MIM spacing to other metal3
+
+Magic's capm.11 wants 1.34 um from a MIM to any metal3 that is not its own plate. The CMFB capacitors first sat
+1.07 um apart and their via3 landings 0.7 um from the MIM; the boost compensation landing was 0.7 um away too. The
+capacitors are now 1.5 um apart and every landing at least 1.65 um from its MIM.
+
+## Resistors extracted as generic poly
+
+In the boost regions the GDS was first written after `drc style drc(full)`, and in that style Magic's GDS output drops
+the resistors' RPM layer, so LVS saw res_generic_po. The build writes the GDS before any change of DRC style.
+
+## via1 enclosure on the generator's strips
+
+A 0.26 um via1 on the generator's 0.23 um source and drain strips lacked the extra 0.03 um of metal1 in one
+direction (584 via.5a errors in the first nbot cut). Each via1 now gets a 0.26 x 0.32 um metal1 pad.
+
+## Implant beyond the cell edge
+
+The GDS writer grows p+ implant by 0.125 um around a p-tap at the edge of a region, so the GDS box of the pair and
+nbot regions was larger than Magic's and the regions would have overlapped their neighbours' spacing. The tap
+diffusion was moved in by 0.15 um, with its metal1 left at the edge.
+
+## Gate coupling of the pair one-sided
+
+The first pair cut ran the sink risers 0.8 um beside the chopper's gaten strips only, so gaten coupled 0.36 fF more
+than gatep to each sink node. The risers now run over the pair well's side taps, and the extracted gate-to-drain
+couplings agree within 0.4% (gaten to sinkp 6.86 fF, gatep to sinkn 6.89 fF).
+
+## Guard rings of different heights
+
+Generator guard rings shared between devices of different heights gave Magic's "can't abut or partially overlap
+between subcells". Neighbours of different heights are now 0.5 um apart, with an li bridge that keeps both rings on
+vss.
+
+## LVS refused the schematic's wire loads
+
+The schematic's estimated wire capacitors are ideal elements that LVS can't match. They were removed once the layout
+existed, since every bench now simulates the extraction.
+
+## ota1 bench: Cf1 could not be moved out of the cell
+
+The loop-gain runs moved Cf1 out of the cell by altering the cell's own capacitors, which the extraction renumbers.
+Cf1's top plates are now the pins sump and sumn, joined to inp and inn one level up in stage1, and the benches join
+them to the summing nodes behind the injection sources.
+
+## noise bench: chopped devices found by name
+
+The noise script picked the chopped devices by instance name, and the extraction renames every device. It now reads
+the OTA's subcircuit from the run's cells and takes as chopped every device on gatep, gaten, sinkp or sinkn that does
+not touch foldp or foldn. On the schematic this picks the same devices as the names did (79.616 dB at tt either
+way).
+
+## gain sweeps took 8 minutes a corner
+
+Every point of the DC gain sweeps needed gmin stepping, and on the extraction one ota1 run spent over 5 minutes in
+them. The gain is now read by a 1 Hz AC run at fixed output levels, held by a slow differential servo. Unclamped,
+that servo let the operating point at +-0.2 V land on a false solution with both outputs at the rail and the CMFB
+node at -9 V, so both servos are clamped and each level starts from its neighbour. On the schematic the core bench
+gives 84.543 dB at tt where the sweep gave 84.541 dB.
+

@@ -10,25 +10,25 @@ CROSSING_BENCHES := bias clkgen quant ota2 ota1 noise refcharge step
 
 # signoff sim exits non-zero while the model's match_pct row of the same bench is not measured, so these
 # targets check instead that every run printed its density.
-typ:
+typ: pex
 	@mkdir -p build
 	-signoff sim $(CONFIG) mod --corner tt_1v80_27 --at vin=$(INPUTS) | tee build/typ.log
 	@test "$$(grep -c ': density=' build/typ.log)" = 3 || { echo "make typ: a run printed no density" >&2; exit 1; }
 
-corners:
+corners: pex
 	@mkdir -p build
 	-signoff sim $(CONFIG) mod --corner ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85 --at vin=$(INPUTS) \
 	  | tee build/corners.log
 	@test "$$(grep -c ': density=' build/corners.log)" = 12 || { echo "make corners: a run printed no density" >&2; exit 1; }
 
-mc:
+mc: pex
 	for corner in ss_1v62_m40 ss_1v62_85; do \
 	  signoff sim $(CONFIG) ota1 --corner $$corner --samples 30 --seed $(SEED) || exit 1; \
 	done
 
 # The crossings of the ranges run outside CI. Every bench runs even when an earlier one misses a row, and
 # the target fails at the end if any did.
-crossings:
+crossings: pex
 	@mkdir -p build
 	@rm -f build/crossings.log
 	@status=0; for bench in $(CROSSING_BENCHES); do \

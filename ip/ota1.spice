@@ -6,8 +6,8 @@
 * bias mirrors
 Xpdio ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ takes ibias; W/L 24, so the top sources get about twice the first cut's W/L
 Xpbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87 $ copy of Xpdio into the NMOS reference
-Xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/13.75 of each sink half
-Xnbl vbpl vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of Xnbn into the diode of the FAn shifter sources
+Xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4.9 l=0.5 nf=2 ad=1.42 as=0.71 pd=10.38 ps=5.19 $ 1/11.2 of each sink half, which centres cmfb on vbn in the drawn core
+Xnbl vbpl vbn vss vss sky130_fd_pr__nfet_01v8 w=3.92 l=0.5 ad=1.137 as=1.137 pd=8.42 ps=8.42 $ 0.8 of Xnbn into the diode of the FAn shifter sources
 Xpbl vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate of Xplsnp and Xpldnp, same L
 Xpbd vbnl ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 0.8 of Xpdio into the diode of the FAp shifter sinks
 Xnbd vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate of Xnlspp and Xnldpp, same L

@@ -2,11 +2,13 @@
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl
 
 set layout_dir [file dirname [info script]]
-foreach region {ptop boostp pair nbot boostn cmfb cf} {
-    source [file join $layout_dir ota1_$region.tcl]
+foreach script {draw rows boost ptop boostp pair nbot boostn cmfb cf} {
+    source [file join $layout_dir ota1_$script.tcl]
 }
 
 namespace eval ota1 {
+    namespace path ::ota1_draw
+
     # column, top to bottom
     variable column {ptop boostp pair nbot boostn cmfb}
     variable spacing 3.0
@@ -25,21 +27,6 @@ namespace eval ota1 {
     variable trunk_x
     variable trunk_span
     variable lines {}
-
-    proc rect {layer x1 y1 x2 y2} {
-        box $x1 $y1 $x2 $y2
-        paint $layer
-    }
-
-    proc pad {layers x y} {
-        foreach layer $layers {
-            rect $layer [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-        }
-    }
-
-    proc cut {layer x y} {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
 
     proc is_power {net} {
         return [expr {$net in {vdd vss}}]
@@ -71,9 +58,7 @@ namespace eval ota1 {
             set ys [list $y]
         }
         foreach yc $ys {
-            pad {metal2 metal3 metal4} $x $yc
-            cut via2 $x $yc
-            cut via3 $x $yc
+            stack $x $yc 2 4
         }
         set key [list $net $side]
         if {![info exists trunk_x($key)]} {
@@ -87,8 +72,7 @@ namespace eval ota1 {
         rect metal4 $lx1 $ly1 $lx2 $ly2
         lappend lines [list $net $lx1 $ly1 $lx2 $ly2]
         foreach yc $ys {
-            pad {metal3 metal4} $tx $yc
-            cut via3 $tx $yc
+            stack $tx $yc 3 4
         }
         lappend trunk_span($key) $ly1 $ly2
     }
@@ -217,28 +201,28 @@ proc ota1_build {gds} {
         set width [expr {[ota1::is_power $net] ? $power_width : $signal_width}]
         set low [tcl::mathfunc::min {*}$trunk_span($key)]
         set high [tcl::mathfunc::max {*}$trunk_span($key)]
-        ota1::rect metal3 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+        ota1_draw::rect metal3 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
     }
 
     # both vdd trunks joined above the column and both vss trunks below it, on met5
     foreach net {vdd vss} y [list [expr {$height + 2.0}] -4.0] {
         set left $trunk_x([list $net L])
         set right $trunk_x([list $net R])
-        ota1::rect metal5 [expr {$left - 1.0}] [expr {$y - 1.0}] [expr {$right + 1.0}] [expr {$y + 1.0}]
+        ota1_draw::rect metal5 [expr {$left - 1.0}] [expr {$y - 1.0}] [expr {$right + 1.0}] [expr {$y + 1.0}]
         foreach x [list $left $right] {
             set key [list $net [expr {$x < 0 ? "L" : "R"}]]
             lappend trunk_span($key) [expr {$y - 1.0}] [expr {$y + 1.0}]
-            ota1::rect metal3 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-            ota1::rect metal4 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-            ota1::cut via3 $x $y
-            ota1::rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+            ota1_draw::square metal3 $x $y 1.0
+            ota1_draw::square metal4 $x $y 1.0
+            ota1_draw::square via3 $x $y 0.2
+            ota1_draw::square via4 $x $y 0.6
         }
         set low [tcl::mathfunc::min {*}$trunk_span([list $net L])]
         set high [tcl::mathfunc::max {*}$trunk_span([list $net L])]
-        ota1::rect metal3 [expr {$left - 1.0}] $low [expr {$left + 1.0}] $high
+        ota1_draw::rect metal3 [expr {$left - 1.0}] $low [expr {$left + 1.0}] $high
         set low [tcl::mathfunc::min {*}$trunk_span([list $net R])]
         set high [tcl::mathfunc::max {*}$trunk_span([list $net R])]
-        ota1::rect metal3 [expr {$right - 1.0}] $low [expr {$right + 1.0}] $high
+        ota1_draw::rect metal3 [expr {$right - 1.0}] $low [expr {$right + 1.0}] $high
     }
 
     # ports on their trunks

@@ -1,6 +1,8 @@
 # ota1 input pair, tail source and input chopper
 
 namespace eval ota1_pair {
+    namespace path ::ota1_draw
+
     variable width 52.26
     variable height 40.0
 
@@ -29,21 +31,11 @@ namespace eval ota1_pair {
     variable tail_mid 26.88
     variable vdd_bars {17.0 22.0 27.0 32.0}
 
-    proc rect {layer x1 y1 x2 y2} {
-        box $x1 $y1 $x2 $y2
-        paint $layer
-    }
-
-    # Via1 over an area with the 0.03 um metal overhang that via.5a wants on the long side.
-    proc via {x1 y1 x2 y2} {
-        rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-        rect metal2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-        rect via1 $x1 $y1 $x2 $y2
-    }
+    variable pins {}
 
     # via1 on a 0.23 um device strip at x, inside the metal2 bar y1..y2
     proc strip_via {x y1 y2} {
-        via [expr {$x - 0.13}] [expr {$y1 + 0.13}] [expr {$x + 0.13}] [expr {$y2 - 0.13}]
+        via1_box [expr {$x - 0.13}] [expr {$y1 + 0.13}] [expr {$x + 0.13}] [expr {$y2 - 0.13}]
     }
 
     proc tap {kind x1 y1 x2 y2 {metal 1}} {
@@ -61,15 +53,21 @@ namespace eval ota1_pair {
         }
     }
 
-    proc place {device name x y args} {
-        box $x $y $x $y
-        magic::gencell sky130::$device $name {*}$args
-    }
-
-    proc pin {net x1 y1 x2 y2} {
+    proc pin {net side x1 y1 x2 y2} {
+        variable pins
         rect metal2 $x1 $y1 $x2 $y2
         box $x1 $y1 $x2 $y2
         label $net FreeSans 0.4 0 0 0 c metal2
+        lappend pins [list $net $side $x1 $y1 $x2 $y2]
+    }
+
+    # metal1 riser from x1 to x2 joining the drain bars of both rows
+    proc riser {x1 x2 bar1 bar2} {
+        lassign $bar1 p1 p2
+        lassign $bar2 q1 q2
+        rect metal1 $x1 $p1 $x2 $q2
+        via1_box $x1 [expr {$p1 + 0.13}] $x2 [expr {$p2 - 0.13}]
+        via1_box $x1 [expr {$q1 + 0.13}] $x2 [expr {$q2 - 0.13}]
     }
 
     proc draw {} {
@@ -78,6 +76,7 @@ namespace eval ota1_pair {
             tail_mid vdd_bars} {
             variable $name
         }
+        variable pins
 
         load ota1_pair
         set pfet sky130_fd_pr__pfet_01v8_lvt
@@ -108,17 +107,17 @@ namespace eval ota1_pair {
         set pattern1 {A B B A}
         set pattern2 {B A A B}
         foreach x $units index {1 2 3 4} {
-            place $pfet Xpair_r1_$index [expr {$x - 4.275}] [expr {$row1 - 2.24}] \
+            gencell $pfet Xpair_r1_$index [expr {$x - 4.275}] [expr {$row1 - 2.24}] \
                 w 3.5 l 0.5 nf 10 guard 0 topc 1 botc 0
         }
         foreach x $units index {1 2 3 4} {
-            place $pfet Xpair_r2_$index [expr {$x - 4.275}] [expr {$row2 - 2.07}] \
+            gencell $pfet Xpair_r2_$index [expr {$x - 4.275}] [expr {$row2 - 2.07}] \
                 w 3.5 l 0.5 nf 10 guard 0 topc 0 botc 1
         }
         foreach x [list $dummy_left $dummy_right] side {l r} {
-            place $pfet Xdummy_r1_$side [expr {$x - 1.115}] [expr {$row1 - 2.24}] \
+            gencell $pfet Xdummy_r1_$side [expr {$x - 1.115}] [expr {$row1 - 2.24}] \
                 w 3.5 l 0.5 nf 2 guard 0 topc 1 botc 0
-            place $pfet Xdummy_r2_$side [expr {$x - 1.115}] [expr {$row2 - 2.07}] \
+            gencell $pfet Xdummy_r2_$side [expr {$x - 1.115}] [expr {$row2 - 2.07}] \
                 w 3.5 l 0.5 nf 2 guard 0 topc 0 botc 1
         }
 
@@ -201,7 +200,7 @@ namespace eval ota1_pair {
                 } else {
                     rect metal1 $sx1 [expr {$l1 + 0.1}] $sx2 $gate2
                 }
-                via [expr {$sx1 + 0.07}] [expr {$l1 + 0.13}] [expr {$sx2 - 0.07}] [expr {$l2 - 0.13}]
+                via1_box [expr {$sx1 + 0.07}] [expr {$l1 + 0.13}] [expr {$sx2 - 0.07}] [expr {$l2 - 0.13}]
             }
 
             # dummies: every terminal on tail
@@ -225,35 +224,27 @@ namespace eval ota1_pair {
         # sinkp: row 1 bar out to the left pin, row 2 bar joined by a metal1 riser
         lassign $bar(1,sinkp) p1 p2
         lassign $bar(2,sinkp) q1 q2
-        set riser1 $tap_left
         set riser2 [expr {$tap_left + $tap_width}]
         rect metal2 $pin_x1 $p1 $bars_x2 $p2
-        rect metal2 $riser1 $q1 $bars_x2 $q2
-        rect metal1 $riser1 $p1 $riser2 $q2
-        via $riser1 [expr {$p1 + 0.13}] $riser2 [expr {$p2 - 0.13}]
-        via $riser1 [expr {$q1 + 0.13}] $riser2 [expr {$q2 - 0.13}]
-        pin sinkp $pin_x1 $p1 $pin_x2 $p2
-        lappend pins [list sinkp L $pin_x1 $p1 $pin_x2 $p2]
+        rect metal2 $tap_left $q1 $bars_x2 $q2
+        riser $tap_left $riser2 $bar(1,sinkp) $bar(2,sinkp)
+        pin sinkp L $pin_x1 $p1 $pin_x2 $p2
 
         # sinkn: mirror image, row 2 bar out to the right pin
         lassign $bar(1,sinkn) p1 p2
         lassign $bar(2,sinkn) q1 q2
-        set riser1 $tap_right
         set riser2 [expr {$tap_right + $tap_width}]
         rect metal2 $bars_x1 $p1 $riser2 $p2
         rect metal2 $bars_x1 $q1 $right_pin2 $q2
-        rect metal1 $riser1 $p1 $riser2 $q2
-        via $riser1 [expr {$p1 + 0.13}] $riser2 [expr {$p2 - 0.13}]
-        via $riser1 [expr {$q1 + 0.13}] $riser2 [expr {$q2 - 0.13}]
-        pin sinkn $right_pin1 $q1 $right_pin2 $q2
-        lappend pins [list sinkn R $right_pin1 $q1 $right_pin2 $q2]
+        riser $tap_right $riser2 $bar(1,sinkn) $bar(2,sinkn)
+        pin sinkn R $right_pin1 $q1 $right_pin2 $q2
 
         # input chopper, one two-finger cell per side sharing the input as source
         # The generator staggers the l = 0.15 gate contacts, so finger 0 is reached
         # from below (pcb) and finger 1 from above (pc) on both sides.
         set chop_bottom [expr {$chop_mid - 5.44}]
-        place $nfet Xchop_l [expr {$chop_left - 0.625}] $chop_bottom w 10 l 0.15 nf 2 guard 0
-        place $nfet Xchop_r [expr {$chop_right - 0.625}] $chop_bottom w 10 l 0.15 nf 2 guard 0
+        gencell $nfet Xchop_l [expr {$chop_left - 0.625}] $chop_bottom w 10 l 0.15 nf 2 guard 0
+        gencell $nfet Xchop_r [expr {$chop_right - 0.625}] $chop_bottom w 10 l 0.15 nf 2 guard 0
 
         # gaten on the inner strips, gatep on the outer strips
         lassign $gaten_line g1 g2
@@ -272,12 +263,10 @@ namespace eval ota1_pair {
         set inp2 [expr {2 * $chop_mid - $inn1}]
         rect metal2 $pin_x1 $inn1 [expr {$chop_left + 0.13}] $inn2
         strip_via $chop_left $inn1 $inn2
-        pin inn $pin_x1 $inn1 $pin_x2 $inn2
-        lappend pins [list inn L $pin_x1 $inn1 $pin_x2 $inn2]
+        pin inn L $pin_x1 $inn1 $pin_x2 $inn2
         rect metal2 [expr {$chop_right - 0.13}] $inp1 $right_pin2 $inp2
         strip_via $chop_right $inp1 $inp2
-        pin inp $right_pin1 $inp1 $right_pin2 $inp2
-        lappend pins [list inp R $right_pin1 $inp1 $right_pin2 $inp2]
+        pin inp R $right_pin1 $inp1 $right_pin2 $inp2
 
         # pcb along the bottom
         set pcb1 1.1
@@ -288,10 +277,9 @@ namespace eval ota1_pair {
             set x1 [expr {$x - 0.385}]
             set x2 [expr {$x - 0.095}]
             rect metal1 $x1 $pcb1 $x2 [expr {$pad_bottom + 0.23}]
-            via [expr {$x1 + 0.015}] [expr {$pcb1 + 0.13}] [expr {$x2 - 0.015}] [expr {$pcb2 - 0.13}]
+            via1_box [expr {$x1 + 0.015}] [expr {$pcb1 + 0.13}] [expr {$x2 - 0.015}] [expr {$pcb2 - 0.13}]
         }
-        pin pcb $right_pin1 [expr {$pcb1 - 0.3}] $right_pin2 [expr {$pcb2 + 0.1}]
-        lappend pins [list pcb R $right_pin1 [expr {$pcb1 - 0.3}] $right_pin2 [expr {$pcb2 + 0.1}]]
+        pin pcb R $right_pin1 [expr {$pcb1 - 0.3}] $right_pin2 [expr {$pcb2 + 0.1}]
 
         # pc between the pair and the tail source
         set pc1 14.6
@@ -302,13 +290,12 @@ namespace eval ota1_pair {
             set x1 [expr {$x + 0.095}]
             set x2 [expr {$x + 0.385}]
             rect metal1 $x1 [expr {$pad_top - 0.23}] $x2 $pc2
-            via [expr {$x1 + 0.015}] [expr {$pc1 + 0.13}] [expr {$x2 - 0.015}] [expr {$pc2 - 0.13}]
+            via1_box [expr {$x1 + 0.015}] [expr {$pc1 + 0.13}] [expr {$x2 - 0.015}] [expr {$pc2 - 0.13}]
         }
-        pin pc $pin_x1 [expr {$pc1 - 0.25}] $pin_x2 [expr {$pc2 + 0.15}]
-        lappend pins [list pc L $pin_x1 [expr {$pc1 - 0.25}] $pin_x2 [expr {$pc2 + 0.15}]]
+        pin pc L $pin_x1 [expr {$pc1 - 0.25}] $pin_x2 [expr {$pc2 + 0.15}]
 
         # tail source in its own vdd well
-        place $pfet Xptail [expr {$center - 19.675}] [expr {$tail_mid - 10.49}] \
+        gencell $pfet Xptail [expr {$center - 19.675}] [expr {$tail_mid - 10.49}] \
             w 20 l 1 nf 30 guard 0 topc 1 botc 0
         set tail_diff1 [expr {$tail_mid - 10.18}]
         set tail_tap_left [expr {$center - 19.495 - 0.92}]
@@ -339,11 +326,10 @@ namespace eval ota1_pair {
         foreach b $vdd_bars {
             set b2 [expr {$b + 2.5}]
             rect metal2 $pin_x1 $b $right_pin2 $b2
-            via [expr {$tail_tap_left + 0.12}] [expr {$b + 0.13}] [expr {$tail_tap_left + 0.38}] [expr {$b2 - 0.13}]
-            via [expr {$tail_tap_right + 0.12}] [expr {$b + 0.13}] [expr {$tail_tap_right + 0.38}] [expr {$b2 - 0.13}]
-            pin vdd $pin_x1 $b $pin_x2 $b2
-            pin vdd $right_pin1 $b $right_pin2 $b2
-            lappend pins [list vdd L $pin_x1 $b $pin_x2 $b2] [list vdd R $right_pin1 $b $right_pin2 $b2]
+            via1_box [expr {$tail_tap_left + 0.12}] [expr {$b + 0.13}] [expr {$tail_tap_left + 0.38}] [expr {$b2 - 0.13}]
+            via1_box [expr {$tail_tap_right + 0.12}] [expr {$b + 0.13}] [expr {$tail_tap_right + 0.38}] [expr {$b2 - 0.13}]
+            pin vdd L $pin_x1 $b $pin_x2 $b2
+            pin vdd R $right_pin1 $b $right_pin2 $b2
         }
 
         # ibias gate bar, widened to carry its vias
@@ -354,19 +340,15 @@ namespace eval ota1_pair {
         set ibias2 [expr {$gate2 + 0.05}]
         rect metal2 $pin_x1 $ibias1 [expr {$center + 19.0}] $ibias2
         for {set x [expr {$center - 19.0}]} {$x < $center + 19.0} {set x [expr {$x + 4.0}]} {
-            via $x [expr {$gate1 + 0.07}] [expr {$x + 0.26}] [expr {$gate2 - 0.07}]
+            via1_box $x [expr {$gate1 + 0.07}] [expr {$x + 0.26}] [expr {$gate2 - 0.07}]
         }
-        pin ibias $pin_x1 [expr {$ibias1 - 0.2}] $pin_x2 [expr {$ibias2 + 0.2}]
-        lappend pins [list ibias L $pin_x1 [expr {$ibias1 - 0.2}] $pin_x2 [expr {$ibias2 + 0.2}]]
+        pin ibias L $pin_x1 [expr {$ibias1 - 0.2}] $pin_x2 [expr {$ibias2 + 0.2}]
 
         # vss pins on the ring
-        set vss_bottom [list $pin_x1 0.15 $pin_x2 1.55]
-        set vss_top [list $right_pin1 [expr {$height - 1.55}] $right_pin2 [expr {$height - 0.15}]]
-        pin vss {*}$vss_bottom
-        via $pin_x1 [expr {$r1 + 0.12}] $pin_x2 [expr {$r2 - 0.12}]
-        pin vss {*}$vss_top
-        via $right_pin1 [expr {$r5 + 0.12}] $right_pin2 [expr {$r6 - 0.12}]
-        lappend pins [list vss L {*}$vss_bottom] [list vss R {*}$vss_top]
+        pin vss L $pin_x1 0.15 $pin_x2 1.55
+        via1_box $pin_x1 [expr {$r1 + 0.12}] $pin_x2 [expr {$r2 - 0.12}]
+        pin vss R $right_pin1 [expr {$height - 1.55}] $right_pin2 [expr {$height - 0.15}]
+        via1_box $right_pin1 [expr {$r5 + 0.12}] $right_pin2 [expr {$r6 - 0.12}]
 
         set rounded {}
         foreach pin $pins {

@@ -72,7 +72,7 @@ Vtarget target 0 dc 0
 Berr err 0 V = v(outp) - v(outn) - v(target)
 Rerr err errslow 1
 Cerr errslow 0 1e9
-Bnull offn 0 V = max(-1m, min(1m, -30 * v(errslow)))
+Bnull offn 0 V = max(-30m, min(30m, -30 * v(errslow)))
 
 * second-integrator sampling load
 Xtop outp cs2_p p1 p1b vdd 0 tgate_lvt

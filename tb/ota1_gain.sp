@@ -37,7 +37,7 @@ Binn inn vcm V = -0.5 * (v(dif) + v(offn))
 Berr err 0 V = v(outp) - v(outn) - v(target)
 Rerr err errslow 1
 Cerr errslow 0 1e9
-Bnull offn 0 V = max(-1m, min(1m, -30 * v(errslow)))
+Bnull offn 0 V = max(-30m, min(30m, -30 * v(errslow)))
 
 * Common-mode servo on the CMFB node in place of the clocked loop, which needs the clocks.
 * Its pole is near 1e-10 Hz, so it holds the DC point and leaves the gain reading alone.

@@ -85,19 +85,62 @@ SIGNOFF OPEN with exit 0 and the same figures; its `make test` took 2465 s (41 m
 step runs beside it for about 4 minutes. The ota1 bench, which runs both chop states, fills the first 17 minutes
 with its 65 runs (60 of them mismatch samples), and the 15 mod runs, which start last, the final 14.5 minutes.
 
+## Layout
+
+![ota1 layout](doc/plots/ota1_layout.png)
+
+ota1 is drawn by `layout/ota1.tcl`, a Magic script that builds the core from the kit's own device generators and
+writes `build/layout/ota1.gds`. The core is a column of six regions, each a subcell drawn by its own script, with a
+routing channel on each side and the two Cf1 arrays outside the channels. Every region brings its nets out as metal2
+pins along its left or right edge, and the top script joins each pin to its net's metal3 trunk in the channel with a
+metal4 line at the pin's height. p-side nets use the left channel and n-side nets the right one.
+
+| Region | Script | Contents |
+|---|---|---|
+| ptop | `layout/ota1_ptop.tcl` | top sources, PMOS cascodes and the PMOS bias mirrors, in one vdd well |
+| boostp | `layout/ota1_boostp.tcl` | both FAp amplifiers with their shifters, the bias diode Xnbd and the RC compensation |
+| pair | `layout/ota1_pair.tcl` | tail source, input pair (common centroid in its own well) and the input chopper |
+| nbot | `layout/ota1_nbot.tcl` | folding sinks, demodulator, NMOS cascodes and the NMOS bias mirrors |
+| boostn | `layout/ota1_boostn.tcl` | both FAn amplifiers with their shifters, the bias diode Xpbl and the RC compensation |
+| cmfb | `layout/ota1_cmfb.tcl` | sense, refresh and ground capacitors and the eight CMFB switches |
+| Cf1 | `layout/ota1_cf.tcl` | four MIM units per side, mirrored, top plates on the summing nodes |
+
+The helpers that several regions need are kept in three shared scripts, which `layout/ota1.tcl` sources before the
+regions. `layout/ota1_draw.tcl` paints boxes, via stacks and generator cells, and flips them for a mirrored cell.
+`layout/ota1_rows.tcl` holds what ptop and nbot have in common: units without guard rings placed in rows, tap rails,
+metal2 tracks, edge pins and the cascode row. `layout/ota1_boost.tcl` holds the devices, rings and supply ties of
+boostp and boostn, and draws the n side of each as the mirror image of its p side.
+
+The matching of each group is described in doc/design_review.rst (Drawn core and mismatch). The core measures
+LAYOUT_SIZE, and its extraction holds WIRING of wiring capacitance in all (outp LOAD_OUTP, sumn and sump 155 fF, sinkp and
+sinkn 87 fF, gatep and gaten 36 fF), from `make pex` at COMMIT. Of the 155 fF on each summing node, 153 fF is
+coupling to the output across the edges of the Cf1 plates, which the Cf1 units were trimmed for. The picture is drawn
+by `$PYTHON_EXE layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png`.
+
+    make gds      # build/layout/ota1.gds from the scripts
+    make layout   # the GDS, then DRC and LVS through signoff
+    make pex      # Magic's extraction, capacitance only, in build/extracted/ota1.spice, and the merged copy
+
+Magic writes every finger as its own device (380 of them), which doubles the run time of the transient benches.
+`layout/merge.py` merges the fingers that share their nets and length into one device with nf set to their count,
+and signoff/sorrel.toml simulates that copy (`extracted`), which signoff matches against the schematic. The core's
+own configuration, signoff/ota1.toml, judges ota1_gain on Magic's netlist as it is. `signoff run
+signoff/ota1.toml` needs zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and
+its planted fault (tests/faults/pair_pattern.patch, one unit of the pair drawn as the other device) fails LVS.
+
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
 
 | Block | File | Contents |
 |---|---|---|
-| ota1 | `ip/ota1.spice` | PMOS LVT input pair with a chopper at its gates, folding sinks, a demodulator at the folding nodes, folded cascode, FAn and FAp boost amplifiers whose level shifters are of the type of the node they hold (once per side), switched-capacitor CMFB, Cf1 = 3.5 pF per side; tail 25 x ibias |
+| ota1 | `ip/ota1.spice`, drawn in `layout/` | PMOS LVT input pair with a chopper at its gates, folding sinks, a demodulator at the folding nodes, folded cascode, FAn and FAp boost amplifiers whose level shifters are of the type of the node they hold (once per side), switched-capacitor CMFB, Cf1 = 3.51 pF per side as extracted, in four MIM units whose top plates come out as sump and sumn; tail 25 x ibias |
 | ota2 | `ip/ota2.spice` | the same folded cascode without boosting, its own CMFB, Cf2 = 0.5 pF per side |
 | quant | `ip/quant.spice` | StrongARM latch with NMOS input, buffers and an SR latch |
 | bias | `ip/bias.spice` | constant-gm beta multiplier with a self-disabling start-up, 10 uA into each OTA, vocm = vdd/2 from a poly divider |
 | clkgen | `ip/clkgen.spice` | non-overlapping phases, delayed phases, the RC-timed short, the chop divider with pc, pcb, pd and pdb, the comparator clock and the reference selects |
 | tgate | `ip/tgate.spice`, `ip/tgate_lvt.spice` | transmission gates, standard and LVT |
-| stage1 | `ip/stage1.spice` | Cs1 = 1.75 pF per side shared by input and DAC, bottom-plate sampling, the short and the selects, ota1 |
+| stage1 | `ip/stage1.spice` | Cs1 = 1.75 pF per side shared by input and DAC, bottom-plate sampling, the short and the selects, ota1 with sump and sumn joined to its inputs |
 | stage2 | `ip/stage2.spice` | Cs2 = Cd2 = 0.25 pF per side, its bottom-plate short on p2, ota2 |
 | sorrel | `ip/sorrel.spice` | the top level (vdd vss vinp vinn vrefp vrefn vcm clk dout) |
 
@@ -125,10 +168,11 @@ Two commands cover the normal work:
     make test    # the pytest tests, then signoff run on every configuration in signoff/
 
 `make corners` repeats `make typ` at the four extreme corners, and `make mc SEED=7` runs the ota1 bench with 30
-mismatch samples at both slow corners. `make crossings` runs each block's short benches once at the crossings of
+mismatch samples at both slow corners. Each of these first builds the layout and its extraction (`make pex`),
+since the benches simulate the extracted ota1. `make crossings` runs each block's short benches once at the crossings of
 the ranges that CI leaves out (crossings/crossings.toml, outside signoff/ so that CI does not run it), and
-doc/corners.md records them. `make layout`, `make pex`, `make sndr` and `make datasheet` stop with an
-error until their parts are built (signoff/pending).
+doc/corners.md records them. `make layout` and `make pex` are described under Layout. `make sndr` and `make
+datasheet` stop with an error until their parts are built (signoff/pending).
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the SKY130 PDK under
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -140,9 +184,10 @@ runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs 
 | Folder | Contents |
 |---|---|
 | `ip/` | the blocks |
+| `layout/` | the Magic scripts of the ota1 core, the finger merge and the layout picture's script |
 | `tb/` | the ngspice testbenches, one for each bench of `signoff/sorrel.toml` |
 | `signoff/` | the configuration, the copy of the locked limits (`sorrel.limits.toml`, never edited here) and `pending` |
 | `sorrel/` | measurement code that the benches' post scripts run |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the noise budget and the crossings |
+| `doc/` | the design review table, the design failure notes, the noise budget, the crossings and the layout picture |
 | `crossings/` | the configuration of the crossings run outside CI |

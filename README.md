@@ -31,59 +31,60 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/sorrel.toml` at commit 37fb7c1, on the schematic
-netlists with estimated wire loads (no block is drawn yet). Each is the worst over the five corners of the
-specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at each slow corner. Noise
-figures are estimates from .noise (doc/noise.md).
+All figures below come from one run of `signoff run signoff/sorrel.toml` at commit be42552 (19 minutes 10 seconds
+on 8 cores). ota1 is simulated from the extraction of its drawn layout (capacitance only, fingers merged by
+`layout/merge.py`), and the other blocks from their schematics with estimated wire loads. Each figure is the worst
+over the five corners of the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at
+each slow corner. Noise figures are estimates from .noise (doc/noise.md).
 
 | Figure | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| ota1 DC gain over +-0.4 V (schematic) | at least 72 dB | 82.12 dB (84.98 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
-| ota1 DC gain over +-0.85 V (schematic) | at least 60 dB | 72.20 dB (81.86 at tt) | ss_1v62_85 | met |
-| ota1 gain under mismatch (schematic) | at least 66 dB | 81.17 dB | ss_1v62_85 | met |
-| ota1 common-mode error under mismatch (schematic) | at most 50 mV | 36.6 mV | ss_1v62_m40 | met |
-| First integrator settling, 0.5 V step to 0.1%, both chop states (schematic) | at most 60 ns | 43.96 ns (29.52 at tt) | ss_1v62_m40 | met |
-| Settling of a step that ends at +0.8 V (schematic) | printed | 42.82 ns | ss_1v62_m40 | printed |
-| Summing-node jump left when the short opens (schematic) | at most 2% | 0.082% | ff_1v98_m40 | met |
-| Reference charge per cycle, spread over -0.3, 0, +0.3 V (schematic) | at most 1% | 0.758% | ss_1v62_m40 | met |
-| First-integrator noise, SNR with ideal quantization (schematic, estimate) | at least 80 dB | 78.50 dB (79.62 at tt) | ff_1v98_85 | missed after three attempts, listed in signoff/pending |
-| ota1 phase margin, both phases and both chop states (schematic) | at least 60 deg | 85.2 deg | ff_1v98_m40 | met |
+| ota1 DC gain over +-0.4 V, core alone (`signoff run signoff/ota1.toml`, Magic's netlist) | at least 72 dB | 80.54 dB (84.63 at tt) | ff_1v98_85 | met |
+| ota1 DC gain over +-0.4 V, in the ota1 bench | at least 72 dB | 80.38 dB (85.09 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
+| ota1 DC gain over +-0.85 V | at least 60 dB | 73.76 dB (82.27 at tt) | ss_1v62_85 | met |
+| ota1 gain under mismatch | at least 66 dB | 81.05 dB | ss_1v62_85 | met |
+| ota1 common-mode error under mismatch | at most 50 mV | 33.6 mV | ss_1v62_85 | met |
+| First integrator settling, 0.5 V step to 0.1%, both chop states | at most 60 ns | 46.16 ns (32.00 at tt) | ss_1v62_m40 | met |
+| Settling of a step that ends at +0.8 V | printed | 44.69 ns | ss_1v62_m40 | printed |
+| Summing-node jump left when the short opens | at most 2% | 0.131% | ff_1v98_m40 | met |
+| Reference charge per cycle, spread over -0.3, 0, +0.3 V | at most 1% | 0.718% | ss_1v62_m40 | met |
+| First-integrator noise, SNR with ideal quantization (estimate) | at least 80 dB | 78.66 dB (79.79 at tt) | ff_1v98_85 | missed after three attempts, listed in signoff/pending |
+| ota1 phase margin, both phases and both chop states | at least 60 deg | 82.1 deg | ff_1v98_m40 | met |
 | ota2 phase margin (schematic) | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
-| Boost outputs after p2d, crossings (schematic) | at most 1 | 1 | tt, ss_1v62_m40, ff corners | met |
-| Boost outputs in phase 1 after the chop edge, crossings (schematic) | at most 1 | 2 | ss_1v62_m40, ff corners | missed after three attempts, listed in signoff/pending |
-| ota1 output common mode after p2d and the chop edge, crossings (schematic) | at most 1 | 4 | ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
-| ota1 and ota2 common mode in the CMFB fixtures, crossings (schematic) | at most 1 | 0 | | met |
+| Boost outputs after p2d, crossings | at most 1 | 1 | tt, ss_1v62_m40, ff_1v98_m40 | met |
+| Boost outputs in phase 1 after the chop edge, crossings | at most 1 | 2 | every corner but ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
+| ota1 output common mode after p2d and the chop edge, crossings | at most 1 | 4 (3 at tt) | ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
+| ota1 and ota2 common mode in the CMFB fixtures, crossings | at most 1 | 0 | | met |
 | Bias current after a 1 us supply ramp and from the zero-current state (schematic) | at least 2 uA | 6.37 uA | ss_1v62_m40 | met |
-| Whole modulator, DC input as density, error (schematic) | at most 1% FS | 0.803% FS (0.710% at tt) | ss_1v62_m40, vin = -0.3 V | met |
-| Power at tt, supply and references (schematic) | at most 1.7 mW | 1.464 mW (2.56 at ff_1v98_85, not a limit) | | met |
-| Reference selects on together (schematic) | 0 ns | 0 ns | | met |
+| Whole modulator, DC input as density, error | at most 1% FS | 0.895% FS (0.803% at tt) | ss_1v62_85, vin = -0.3 V | met |
+| Power at tt, supply and references | at most 1.7 mW | 1.483 mW | | met |
+| Reference selects on together | 0 ns | 0 ns | | met |
 | Model density against the transistors, model SNDR | | not measured | | the model is not built yet |
 | Decimation filter rows | | not measured | | not built yet |
 
-The clkgen rows (gap, select overlap, p2d lag, the gap between the short and the selects, the chop gaps and
-toggles) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at ff_1v98_m40 and 22.4 ns at ss_1v62_85.
+The clkgen and quant rows (schematic) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at
+ff_1v98_m40 and 22.4 ns at ss_1v62_85. The core's own configuration, `signoff run signoff/ota1.toml` at be42552,
+ends SIGNOFF PASS: zero DRC errors, an LVS match, ota1_gain met at the five corners on Magic's extraction, and its
+layout fault caught.
 
 Bit density at tt_1v80_27 from the same run:
 
 | vin | density | error | vrefp current | vrefn current |
 |---|---|---|---|---|
-| -0.3 V | 0.24660 | 0.679% FS | 3.878 uA | -3.815 uA |
-| 0 V | 0.50015 | 0.031% FS | 3.871 uA | -3.810 uA |
-| +0.3 V | 0.75355 | 0.710% FS | 3.875 uA | -3.815 uA |
+| -0.3 V | 0.24599 | 0.803% FS | 3.876 uA | -3.820 uA |
+| 0 V | 0.49985 | 0.031% FS | 3.872 uA | -3.806 uA |
+| +0.3 V | 0.75324 | 0.648% FS | 3.877 uA | -3.821 uA |
 
 The error at +-0.3 V is mostly the fixed droop of the references: each pin gives Cs1 x 0.3 V a cycle plus switch
 charge through its 1 kOhm, and the triangular window over 160 bits adds up to 0.11%.
 
 Estimates of the ideal loop with ota1's measured gain against output (shared/scripts/loop_estimate.py, a design aid
-and not a sign-off figure, run as it is with its own capacitor values on the gain sweeps that the ota1 bench wrote
-in the same run at 37fb7c1): 85.58 dB at tt, 84.81 dB at ss_1v62_m40, 84.48 dB at ss_1v62_85, 84.70 dB at
-ff_1v98_m40 and 85.07 dB at ff_1v98_85, with no cycle beyond the measured curve.
+and not a sign-off figure, run on the schematic's gain sweeps at 37fb7c1, before the layout): 85.58 dB at tt, 84.81
+dB at ss_1v62_m40, 84.48 dB at ss_1v62_85, 84.70 dB at ff_1v98_m40 and 85.07 dB at ff_1v98_85. They have not been
+rerun on the extraction, whose ota1 bench now writes the gain at 20 output levels per chop state
+(ota1_gain_straight.txt and ota1_gain_crossed.txt in each run's folder).
 
-That `signoff run` took 34 minutes 9 seconds on 8 cores, with two single-corner step runs and three noise runs
-beside it for part of the time. A clean-clone `.ci/run` at 69041d0 (the same circuits, with an empty HOME) ended
-SIGNOFF OPEN with exit 0 and the same figures; its `make test` took 2465 s (41 minutes), with two single-corner
-step runs beside it for about 4 minutes. The ota1 bench, which runs both chop states, fills the first 17 minutes
-with its 65 runs (60 of them mismatch samples), and the 15 mod runs, which start last, the final 14.5 minutes.
+CI_TIME
 
 ## Layout
 
@@ -112,8 +113,8 @@ metal2 tracks, edge pins and the cascode row. `layout/ota1_boost.tcl` holds the 
 boostp and boostn, and draws the n side of each as the mirror image of its p side.
 
 The matching of each group is described in doc/design_review.rst (Drawn core and mismatch). The core measures
-LAYOUT_SIZE, and its extraction holds WIRING of wiring capacitance in all (outp LOAD_OUTP, sumn and sump 155 fF, sinkp and
-sinkn 87 fF, gatep and gaten 36 fF), from `make pex` at COMMIT. Of the 155 fF on each summing node, 153 fF is
+187.7 by 240.4 um (45,632 um2 as signoff measures it), and its extraction holds 2.38 pF of wiring capacitance in all (signoff's ota1.wiring_fF, 2380 fF) (outp 274 fF, sumn and sump 155 fF, sinkp and
+sinkn 87 fF, gatep and gaten 36 fF), from `make pex` at be42552. Of the 155 fF on each summing node, 153 fF is
 coupling to the output across the edges of the Cf1 plates, which the Cf1 units were trimmed for. The picture is drawn
 by `$PYTHON_EXE layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png`.
 

@@ -3,7 +3,9 @@
 CI signs off five corners: typical, and slow at 1.62 V and fast at 1.98 V, each at -40 and 85 C, with resistors and
 capacitors following the process. The ranges of the specification also allow the crossings below, which CI does not
 run. `make crossings` runs each block's short benches there through crossings/crossings.toml, which includes
-signoff/sorrel.toml, so every row is judged as in CI.
+signoff/sorrel.toml, so every row is judged as in CI. Since ota1 was drawn, that means on its extraction, and `make
+crossings` first builds it (`make pex`). The figures below were taken on the schematic before the layout, and the
+crossings have not been run on the extraction yet.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

@@ -325,3 +325,14 @@ that servo let the operating point at +-0.2 V land on a false solution with both
 node at -9 V, so both servos are clamped and each level starts from its neighbour. On the schematic the core bench
 gives 84.543 dB at tt where the sweep gave 84.541 dB.
 
+
+## ota1: output common mode 31 mV low in the drawn core
+
+On the extraction the clocked CMFB left the output common mode 30.7 mV below vocm at tt (9.5 mV on the schematic),
+and the mismatch row ota1_cm_mc reached 57.5 mV against its 50 mV. The switched-capacitor CMFB holds the output
+common mode at vocm plus the difference between cmfb and vbn, and at the operating point cmfb sat 25.9 mV below vbn
+(10.7 mV on the schematic). The wiring was not the cause: with every wiring capacitor removed the error was still
+24.3 mV. The drawn fingers are narrower than the schematic's (the sinks 6.88 um against 11 um, the top sources 15
+um against 20 um), which moves the current balance between the PMOS sources and the NMOS sinks. Xnbn was widened
+from 4 to 4.9 um and Xnbl with it to 3.92 um, so vbn drops by about 13 mV and cmfb sits on it: the common-mode
+error is 4.6 mV at tt and at most 33.6 mV over the 60 mismatch samples.

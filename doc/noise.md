@@ -40,6 +40,25 @@ still give 43 to 49% of the thermal line and nearly all of the chopped flicker, 
 Xnann) about 70% of the unchopped flicker, since their noise reaches the folding nodes after the demodulator. More
 than half of the thermal line lies above 100 MHz.
 
+## On the drawn core
+
+Estimates from `signoff run signoff/sorrel.toml` at commit be42552, with ota1 simulated from its extraction (fingers
+merged), in V2 in band. The chopped devices are found by their nets in the extracted netlist (gatep, gaten, sinkp
+and sinkn, and nothing after the demodulator), which picks the same devices as on the schematic.
+
+| Line | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 |
+|---|---|---|---|---|---|
+| kT/C | 7.40e-11 | 5.12e-11 | 7.87e-11 | 6.50e-11 | 9.99e-11 |
+| ota1 thermal | 2.18e-10 | 1.55e-10 | 2.60e-10 | 1.72e-10 | 3.07e-10 |
+| chopped flicker | 2.71e-11 | 2.21e-11 | 2.34e-11 | 2.98e-11 | 3.46e-11 |
+| unchopped flicker | 5.00e-11 | 4.52e-11 | 5.76e-11 | 3.96e-11 | 6.89e-11 |
+| total | 3.69e-10 | 2.74e-10 | 4.20e-10 | 3.07e-10 | 5.10e-10 |
+| SNR with quantization | 79.79 dB | 80.77 dB | 79.35 dB | 80.41 dB | 78.66 dB |
+
+The extraction gains 0.15 to 0.3 dB over the schematic, mostly in the thermal line, since the schematic's
+estimated wire loads are gone and Cf1 is now 3.51 pF with its plate-edge coupling. The row is still missed at tt,
+ss_1v62_85 and ff_1v98_85.
+
 ## Attempts on noise_snr
 
 Each figure is the estimate at ff_1v98_85, the worst corner, from `signoff sim signoff/sorrel.toml noise` on a

@@ -84,7 +84,11 @@ dB at ss_1v62_m40, 84.48 dB at ss_1v62_85, 84.70 dB at ff_1v98_m40 and 85.07 dB 
 rerun on the extraction, whose ota1 bench now writes the gain at 20 output levels per chop state
 (ota1_gain_straight.txt and ota1_gain_crossed.txt in each run's folder).
 
-CI_TIME
+A clean-clone `.ci/run` at 85f4653 (the same circuits and layout as be42552, with an empty HOME) built the layout
+from its scripts, ended SIGNOFF PASS for signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0
+and the same figures; its `make test` took 1222 s (20 minutes), of which the layout, its extraction and the core's
+configuration take under a minute. Most of the time goes to the 15 mod runs (about 7 minutes each) and the ota1
+bench's 65 runs, 60 of them mismatch samples of about 25 s each.
 
 ## Layout
 
@@ -113,8 +117,9 @@ metal2 tracks, edge pins and the cascode row. `layout/ota1_boost.tcl` holds the 
 boostp and boostn, and draws the n side of each as the mirror image of its p side.
 
 The matching of each group is described in doc/design_review.rst (Drawn core and mismatch). The core measures
-187.7 by 240.4 um (45,632 um2 as signoff measures it), and its extraction holds 2.38 pF of wiring capacitance in all (signoff's ota1.wiring_fF, 2380 fF) (outp 274 fF, sumn and sump 155 fF, sinkp and
-sinkn 87 fF, gatep and gaten 36 fF), from `make pex` at be42552. Of the 155 fF on each summing node, 153 fF is
+187.7 by 240.4 um (45,632 um2 as signoff measures it). Its extraction holds 2380 fF of wiring capacitance in all
+(signoff's ota1.wiring_fF), of which outp has 274 fF, sumn and sump 155 fF, sinkp and sinkn 87 fF and gatep and gaten
+36 fF, from `make pex` at be42552. Of the 155 fF on each summing node, 153 fF is
 coupling to the output across the edges of the Cf1 plates, which the Cf1 units were trimmed for. The picture is drawn
 by `$PYTHON_EXE layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png`.
 
@@ -124,7 +129,8 @@ by `$PYTHON_EXE layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png`.
 
 Magic writes every finger as its own device (380 of them), which doubles the run time of the transient benches.
 `layout/merge.py` merges the fingers that share their nets and length into one device with nf set to their count,
-and signoff/sorrel.toml simulates that copy (`extracted`), which signoff matches against the schematic. The core's
+and signoff/sorrel.toml simulates that copy (`extracted`). The merge changes only how the fingers are grouped, and
+every capacitor is copied as it is. The core's
 own configuration, signoff/ota1.toml, judges ota1_gain on Magic's netlist as it is. `signoff run
 signoff/ota1.toml` needs zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and
 its planted fault (tests/faults/pair_pattern.patch, one unit of the pair drawn as the other device) fails LVS.

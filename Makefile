@@ -52,7 +52,7 @@ layout: gds
 pex: gds
 	signoff extract signoff/ota1.toml ota1
 	@test -s build/extracted/ota1.spice || { echo "make pex: no extracted netlist" >&2; exit 1; }
-	python3 layout/merge.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
+	python3 -m sorrel.merge build/extracted/ota1.spice build/extracted/ota1_merged.spice
 
 sndr datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

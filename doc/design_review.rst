@@ -258,7 +258,7 @@ samples cannot show. Each matched group is placed so that its members share one 
      - A Cf1 mismatch between the sides is a gain error of the first integrator that the loop tolerates; the
        mirrored arrays keep its gradient part equal.
 
-The extraction confirms the symmetry of the wiring: the pair's gate-to-drain couplings agree within 0.4% (gaten to
+In the extraction the wiring of the matched nets is symmetric: the pair's gate-to-drain couplings agree within 0.4% (gaten to
 sinkp 6.86 fF, gatep to sinkn 6.89 fF), the total wiring capacitance of sinkp and sinkn within 0.1% (86.92 and
 86.95 fF), and that of gatep and gaten within 0.5% (35.89 and 35.72 fF), read from ``make pex``'s netlist of the
 committed layout. The folding nodes differ by 3.5% (53.3 and 51.4 fF) and the top-source drains by 1.6%, which the

@@ -21,6 +21,20 @@ def read_text(path):
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
 
+def spice_lines(text):
+    """A SPICE netlist's lines with continuations joined and comments, inline ones too, left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("continuation line before any line")
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     lines = read_text(path).splitlines()

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from sorrel.measure import MeasureError, read_text
+from sorrel.measure import MeasureError, read_text, spice_lines
 
 BOLTZMANN = 1.380649e-23
 CHOP_FREQUENCY = 3.072e6
@@ -152,16 +152,9 @@ def subckt_nets(path, name):
     Works on the schematic and on Magic's extraction alike, since the extraction renumbers devices
     but keeps the net names.
     """
-    lines = []
-    for raw in read_text(path).splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
     body = None
     instances = {}
-    for line in lines:
+    for line in spice_lines(read_text(path)):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
@@ -193,16 +186,15 @@ def classify(paths, ota, instances, chopped_nets, demodulated_nets):
         raise MeasureError(f"no device of {ota} in the spectra")
     chopped_nets = {net.lower() for net in chopped_nets}
     demodulated_nets = {net.lower() for net in demodulated_nets}
-    hits = []
+    nets = {}
     for path in inside:
         name = path[len(ota) + 1:].split(".", 1)[0]
         if name not in instances:
             raise MeasureError(f"{path}: no instance {name} in the netlist")
-        nets = instances[name]
-        if nets & chopped_nets and not nets & demodulated_nets:
-            hits.append(path)
+        nets[path] = instances[name]
+    hits = [path for path in inside if nets[path] & chopped_nets and not nets[path] & demodulated_nets]
     for net in chopped_nets:
-        if not any(net in instances[path[len(ota) + 1:].split(".", 1)[0]] for path in hits):
+        if not any(net in nets[path] for path in hits):
             raise MeasureError(f"no chopped device of {ota} on {net}")
     return hits, [path for path in inside if path not in hits]
 

@@ -5,28 +5,14 @@ benches. Fingers with the same model, length, gate, bulk and pair of source and 
 with the summed width, junction areas and perimeters and nf set to their count. Capacitors, resistors and the
 wiring capacitance are copied unchanged, so the netlist is the same circuit.
 
-Run as: python3 layout/merge.py build/extracted/ota1.spice build/extracted/ota1_merged.spice
+Run as: python3 -m sorrel.merge build/extracted/ota1.spice build/extracted/ota1_merged.spice
 """
 import sys
 
+from sorrel.measure import MeasureError, read_text, spice_lines
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any line")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def number(text):
@@ -48,29 +34,27 @@ def parse_device(line):
             try:
                 params[name.lower()] = number(value)
             except ValueError:
-                raise NetlistError(f"parameter {word} of {words[0]} is not a number") from None
+                raise MeasureError(f"parameter {word} of {words[0]} is not a number") from None
     return words[0], nets[:-1], nets[-1], params
 
 
 def merge(text):
-    lines = logical_lines(text)
+    lines = spice_lines(text)
     starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise NetlistError("expected one subcircuit")
+        raise MeasureError("expected one subcircuit")
     head, body, tail = lines[: starts[0] + 1], lines[starts[0] + 1: ends[0]], lines[ends[0]:]
 
     groups = {}
     order = []
     others = []
     for line in body:
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
         if line[0] in "Xx":
             name, nets, model, params = parse_device(line)
             if "fet" in model and len(nets) == 4:
                 if "w" not in params or "l" not in params:
-                    raise NetlistError(f"{name} has no w or l")
+                    raise MeasureError(f"{name} has no w or l")
                 drain, gate, source, bulk = nets
                 key = (model, round(params["l"], 6), gate, bulk, tuple(sorted((drain, source))))
                 if key not in groups:
@@ -92,26 +76,25 @@ def merge(text):
         values = " ".join(f"{name}={group['params'][name]:.6g}" for name in SUMMED)
         merged.append(f"Xf{index} {' '.join(group['nets'])} {model} l={length:g} nf={group['nf']} {values}")
     count = sum(group["nf"] for group in groups.values())
-    note = f"* {count} fingers merged into {len(merged)} devices by layout/merge.py"
+    note = f"* {count} fingers merged into {len(merged)} devices by sorrel.merge"
     return "\n".join(head + [note] + merged + others + tail) + "\n", count, len(merged)
 
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: merge.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        print("usage: python3 -m sorrel.merge EXTRACTED.spice MERGED.spice", file=sys.stderr)
         return 2
     try:
-        with open(argv[1]) as source:
-            text, fingers, devices = merge(source.read())
-    except (OSError, NetlistError) as error:
-        print(f"merge.py: {error}", file=sys.stderr)
+        text, fingers, devices = merge(read_text(argv[1]))
+    except MeasureError as error:
+        print(f"sorrel.merge: {error}", file=sys.stderr)
         return 1
     if devices == 0:
-        print("merge.py: no transistor found", file=sys.stderr)
+        print("sorrel.merge: no transistor found", file=sys.stderr)
         return 1
     with open(argv[2], "w") as out:
         out.write(text)
-    print(f"merge.py: {fingers} fingers into {devices} devices")
+    print(f"sorrel.merge: {fingers} fingers into {devices} devices")
     return 0
 
 

@@ -33,7 +33,7 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 All figures below come from one run of `signoff run signoff/sorrel.toml` at commit be42552 (19 minutes 10 seconds
 on 8 cores). ota1 is simulated from the extraction of its drawn layout (capacitance only, fingers merged by
-`layout/merge.py`), and the other blocks from their schematics with estimated wire loads. Each figure is the worst
+`sorrel/merge.py`), and the other blocks from their schematics with estimated wire loads. Each figure is the worst
 over the five corners of the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at
 each slow corner. Noise figures are estimates from .noise (doc/noise.md).
 
@@ -128,7 +128,7 @@ by `$PYTHON_EXE layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png`.
     make pex      # Magic's extraction, capacitance only, in build/extracted/ota1.spice, and the merged copy
 
 Magic writes every finger as its own device (380 of them), which doubles the run time of the transient benches.
-`layout/merge.py` merges the fingers that share their nets and length into one device with nf set to their count,
+`sorrel/merge.py` merges the fingers that share their nets and length into one device with nf set to their count,
 and signoff/sorrel.toml simulates that copy (`extracted`). The merge changes only how the fingers are grouped, and
 every capacitor is copied as it is. The core's
 own configuration, signoff/ota1.toml, judges ota1_gain on Magic's netlist as it is. `signoff run
@@ -191,10 +191,10 @@ runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs 
 | Folder | Contents |
 |---|---|
 | `ip/` | the blocks |
-| `layout/` | the Magic scripts of the ota1 core, the finger merge and the layout picture's script |
+| `layout/` | the Magic scripts of the ota1 core and the layout picture's script |
 | `tb/` | the ngspice testbenches, one for each bench of `signoff/sorrel.toml` |
 | `signoff/` | the configuration, the copy of the locked limits (`sorrel.limits.toml`, never edited here) and `pending` |
-| `sorrel/` | measurement code that the benches' post scripts run |
+| `sorrel/` | measurement code that the benches' post scripts run, and the merge of ota1's extracted fingers |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design failure notes, the noise budget, the crossings and the layout picture |
 | `crossings/` | the configuration of the crossings run outside CI |

@@ -279,7 +279,8 @@ the resistors' RPM layer, so LVS saw res_generic_po. The build writes the GDS be
 ## via1 enclosure on the generator's strips
 
 A 0.26 um via1 on the generator's 0.23 um source and drain strips lacked the extra 0.03 um of metal1 in one
-direction (584 via.5a errors in the first nbot cut). Each via1 now gets a 0.26 x 0.32 um metal1 pad.
+direction (584 via.5a errors in the first nbot cut). Each via1 now gets a 0.26 x 0.32 um metal1 pad. In the pair
+region a 0.395 um gate bar was too narrow for a via1 (via1 width under 0.26 um), and is now 0.405 um.
 
 ## Implant beyond the cell edge
 
@@ -323,7 +324,9 @@ Every point of the DC gain sweeps needed gmin stepping, and on the extraction on
 them. The gain is now read by a 1 Hz AC run at fixed output levels, held by a slow differential servo. Unclamped,
 that servo let the operating point at +-0.2 V land on a false solution with both outputs at the rail and the CMFB
 node at -9 V, so both servos are clamped and each level starts from its neighbour. On the schematic the core bench
-gives 84.543 dB at tt where the sweep gave 84.541 dB.
+gives 84.543 dB at tt where the sweep gave 84.541 dB. The first clamp, at 1 mV of input, was narrower than the
+offsets of the mismatch samples, so 53 of the 60 samples read gains down to 16 dB with the outputs held at a rail;
+the clamp is now 30 mV.
 
 
 ## ota1: output common mode 31 mV low in the drawn core

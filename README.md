@@ -84,9 +84,9 @@ dB at ss_1v62_m40, 84.48 dB at ss_1v62_85, 84.70 dB at ff_1v98_m40 and 85.07 dB 
 rerun on the extraction, whose ota1 bench now writes the gain at 20 output levels per chop state
 (ota1_gain_straight.txt and ota1_gain_crossed.txt in each run's folder).
 
-A clean-clone `.ci/run` at 85f4653 (the same circuits and layout as be42552, with an empty HOME) built the layout
+A clean-clone `.ci/run` at f6c69ff (the same circuits and layout as be42552, with an empty HOME) built the layout
 from its scripts, ended SIGNOFF PASS for signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0
-and the same figures; its `make test` took 1222 s (20 minutes), of which the layout, its extraction and the core's
+and the same figures; its `make test` took 1161 s (19 minutes), of which the layout, its extraction and the core's
 configuration take under a minute. Most of the time goes to the 15 mod runs (about 7 minutes each) and the ota1
 bench's 65 runs, 60 of them mismatch samples of about 25 s each.
 

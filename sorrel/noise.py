@@ -291,6 +291,13 @@ def budget(frequency, split, ota, chopping, temperature_c, cs1):
     lines["total_v2"] = sum(lines.values())
     lines["noise_snr_db"] = snr_db(lines["total_v2"])
 
+    # flicker coefficients K of K/f for the model, from each group's flicker over the band
+    span = math.log(BAND[1] / BAND[0])
+    lines["chopped_flicker_k"] = sum(integrate(frequency, split[path]["flicker"], *BAND)
+                                     for path in chopped_paths) / span
+    lines["unchopped_flicker_k"] = sum(integrate(frequency, split[path]["flicker"], *BAND)
+                                       for path in unchopped_paths) / span
+
     # the rest of the network, for the record only: its switches' noise is the kT/C line
     others = [path for path in split if not path.startswith(ota + ".")]
     line("network_v2", others, "white", lambda density: integrate(frequency, density, low, high) / OSR)
@@ -327,6 +334,23 @@ def spectra(path):
     return frequency, split_devices(vectors)
 
 
+def measure_states(folder, raws, values_file, netlist, ota, subckt, chopped_nets, demodulated_nets):
+    """{chop state: (lines, shares)} from each state's .noise spectrum in the run folder."""
+    values = read_values(os.path.join(folder, values_file))
+    for name in ("cs1_f", "temp_c"):
+        if name not in values:
+            raise MeasureError(f"{values_file}: no {name}")
+    if len(raws) < 2:
+        raise MeasureError("give both chop states")
+    instances = subckt_nets(os.path.join(folder, netlist), subckt)
+    chopping = (instances, chopped_nets, demodulated_nets)
+    states = {}
+    for name, raw in raws:
+        frequency, split = spectra(os.path.join(folder, raw))
+        states[name] = budget(frequency, split, ota, chopping, values["temp_c"], values["cs1_f"])
+    return states
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sorrel.noise")
     parser.add_argument("--state", nargs=2, action="append", required=True, metavar=("NAME", "RAW"),
@@ -343,18 +367,8 @@ def main(argv=None):
 
     try:
         folder = os.environ.get("SIGNOFF_DIR", ".")
-        values = read_values(os.path.join(folder, args.values))
-        for name in ("cs1_f", "temp_c"):
-            if name not in values:
-                raise MeasureError(f"{args.values}: no {name}")
-        if len(args.state) < 2:
-            raise MeasureError("give both chop states")
-        instances = subckt_nets(os.path.join(folder, args.netlist), args.subckt)
-        chopping = (instances, args.chopped_net, args.demodulated_net)
-        states = {}
-        for name, raw in args.state:
-            frequency, split = spectra(os.path.join(folder, raw))
-            states[name] = budget(frequency, split, args.ota, chopping, values["temp_c"], values["cs1_f"])
+        states = measure_states(folder, args.state, args.values, args.netlist, args.ota, args.subckt,
+                                args.chopped_net, args.demodulated_net)
     except MeasureError as error:
         print(f"sorrel.noise: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,7 @@ each slow corner. Noise figures are estimates from .noise (doc/noise.md).
 | Power at tt, supply and references | at most 1.7 mW | 1.483 mW | | met |
 | Reference selects on together | 0 ns | 0 ns | | met |
 | Model density against the transistors, model SNDR | | not measured | | the model is not built yet |
-| Decimation filter rows | | not measured | | not built yet |
+| Decimation filter rows | | not measured in this run | | the bench and the reset test are built since (Decimation filter), the flow is not |
 
 The clkgen and quant rows (schematic) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at
 ff_1v98_m40 and 22.4 ns at ss_1v62_85. The core's own configuration, `signoff run signoff/ota1.toml` at be42552,
@@ -155,6 +155,46 @@ Cs1 is 1.75 pF, between the 1.5 pF that keeps the references' droop low and the 
 the noise estimate gains only 0.3 dB (doc/noise.md) for 14% more droop against the 1% DC limit. The noise bench and
 doc/noise.md give the noise lines at 1.75 pF.
 
+## Decimation filter
+
+`rtl/decimator.sv` is a third-order CIC (sinc3) decimator that turns the modulator's bits at 6.144 MHz into
+22-bit words at 48 kS/s. Each bit enters as +1 (1) or -1 (0), three integrators wrap modulo 2^23 at the input
+rate, and every 128th clock three combs take the last integrator. The gain is 128^3 = 2^21, so a stream of all
+ones would give +2097152, which the output saturates to +2097151. A stream of all zeros gives -2097152.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | bit clock, 6.144 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| bit_in | in | 1 | modulator bit, sampled on the rising edge |
+| data_out | out | signed 22 | filtered word |
+| valid | out | 1 | high for one clock with each new word |
+
+The first word comes with the 128th rising edge after reset is released, and one more every 128 edges. The word
+strobed at edge N is the sinc3 sum of the 382 bits sampled at edges N-384 to N-3, with bits before the reset
+counted as 0. For example, the second word after reset already holds 253 bits.
+
+`tb/dec_bench.sv` checks every word against that sum, computed directly from the weights in the bench, and counts
+missing and stray strobes as failures too. It reads a bit file (one 0 or 1 a line, named by `+bits=`), then
+drives runs of all ones, all zeros and alternating bits of 8 words each. Every word that holds nothing but a run
+must also be +2097151, -2097152 or 0. For now the bit file comes from `tests/cases/dec_loop.py`, the modulator's
+equations with ideal integrators (a -6 dBFS tone at 1.5 kHz, then a slow swing to +-0.85, dither seed 1), and
+the real-number model's bits can take its place through `--bits`. `tb/dec_reset.sv` starts with unknown
+registers and bit_in and asserts reset three times: with the clock running, with it stopped and in the middle of a
+word, bit_in unknown for part of each. It counts every sample of data_out and valid that is x or z from the first
+assertion on, on a 1 ns grid and at every change.
+
+`python3 -m sorrel.dec bench --bits FILE` lints the RTL with `verilator --lint-only -Wall`, where any warning
+fails, and runs the bench in Icarus 13. `python3 -m sorrel.dec reset` runs the reset test. They print
+`failures = N` and `unknowns = N`, keep the words in `dec_words.txt` and `dec_reset_words.txt` in the run folder,
+and exit non-zero when a tool is missing or not Icarus 13, a compile or a simulation fails, or the count is not
+printed. `make dec` runs both through `signoff sim` at tt_1v80_27.
+
+On this branch `make dec` gives 0 failures over 248 words (25,600 bits of the loop and six runs) and 0 unknowns
+over 924,454 samples. The planted fault `tests/faults/dec_unsigned_limit.patch` declares the saturation limit
+without `signed`, which makes its compare unsigned, and gives 125 failures on a patched copy. The flow rows
+(dec_setup_slack, dec_hold_slack, dec_route) have no flow yet.
+
 ## Pins and levels
 
 | Pin | Level | Source in the benches |
@@ -184,7 +224,8 @@ datasheet` stop with an error until their parts are built (signoff/pending).
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the SKY130 PDK under
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`, with its measured figure and reason. Python 3 with NumPy and pytest
-runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs these and runs `make test`.
+runs the measurement code in `sorrel/` (`requirements.txt`). The decimation filter needs Icarus Verilog 13 and
+Verilator. `.ci/run` installs the Python packages, checks that the tools are there and runs `make test`.
 
 ## Repository
 
@@ -192,9 +233,10 @@ runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs 
 |---|---|
 | `ip/` | the blocks |
 | `layout/` | the Magic scripts of the ota1 core and the layout picture's script |
-| `tb/` | the ngspice testbenches, one for each bench of `signoff/sorrel.toml` |
+| `rtl/` | the decimation filter |
+| `tb/` | the ngspice testbenches, one for each bench of `signoff/sorrel.toml`, and the filter's SystemVerilog benches |
 | `signoff/` | the configuration, the copy of the locked limits (`sorrel.limits.toml`, never edited here) and `pending` |
 | `sorrel/` | measurement code that the benches' post scripts run, and the merge of ota1's extracted fingers |
-| `tests/` | pytest tests, planted faults in `tests/faults/` |
+| `tests/` | pytest tests, planted faults in `tests/faults/`, the filter's bit source in `tests/cases/` |
 | `doc/` | the design review table, the design failure notes, the noise budget, the crossings and the layout picture |
 | `crossings/` | the configuration of the crossings run outside CI |

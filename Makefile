@@ -6,7 +6,17 @@ INPUTS := -0.3,0,0.3
 CROSSINGS := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh
 CROSSING_BENCHES := bias clkgen quant ota2 ota1 noise refcharge step
 
-.PHONY: typ corners mc crossings gds layout pex sndr datasheet test
+# Run folders that the plots read; TONE_BIN is the bin of the model bench's tone in bits.txt
+RUNS := build/signoff/sorrel/spec
+GAIN_CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
+GAIN_RUNS := $(addprefix $(RUNS)/ota1/,$(GAIN_CORNERS))
+MODEL_RUN := $(RUNS)/model/tt_1v80_27
+BITS := $(MODEL_RUN)/bits.txt
+LEVELS := $(MODEL_RUN)/sndr_levels.txt
+TONE_BIN ?= 11
+DATASHEET_CONFIGS := $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
+
+.PHONY: typ corners mc crossings gds layout pex sndr datasheet record plots test
 
 # signoff sim exits non-zero while the model's match_pct row of the same bench is not measured, so these
 # targets check instead that every run printed its density.
@@ -54,8 +64,22 @@ pex: gds
 	@test -s build/extracted/ota1.spice || { echo "make pex: no extracted netlist" >&2; exit 1; }
 	python3 -m sorrel.merge build/extracted/ota1.spice build/extracted/ota1_merged.spice
 
-sndr datasheet:
+sndr:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+# Copies each configuration's last signoff run to doc/values, which the datasheet reads.
+record:
+	python3 -m sorrel.datasheet record $(DATASHEET_CONFIGS)
+
+datasheet:
+	python3 -m sorrel.datasheet build $(DATASHEET_CONFIGS) --out doc/datasheet.md
+
+plots:
+	@mkdir -p doc/plots
+	python3 -m sorrel.plots gain $(GAIN_RUNS) --out doc/plots/ota1_gain.png
+	python3 -m sorrel.plots spectrum --bits $(BITS) --bin $(TONE_BIN) --out doc/plots/spectrum.png
+	python3 -m sorrel.plots levels $(LEVELS) --out doc/plots/sndr_levels.png
+	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png
 
 test: pex
 	@echo "open items, signoff/pending:"; cat signoff/pending

@@ -178,13 +178,26 @@ Two commands cover the normal work:
 mismatch samples at both slow corners. Each of these first builds the layout and its extraction (`make pex`),
 since the benches simulate the extracted ota1. `make crossings` runs each block's short benches once at the crossings of
 the ranges that CI leaves out (crossings/crossings.toml, outside signoff/ so that CI does not run it), and
-doc/corners.md records them. `make layout` and `make pex` are described under Layout. `make sndr` and `make
-datasheet` stop with an error until their parts are built (signoff/pending).
+doc/corners.md records them. `make layout` and `make pex` are described under Layout. `make sndr` stops with an
+error until the model is built (signoff/pending).
+
+The datasheet is generated from committed copies of the last runs, because a fresh clone has no build/:
+
+    make record      # each configuration's values.csv from build/signoff/NAME to doc/values/NAME.csv, with NAME.run
+    make plots       # doc/plots from the run folders of build/signoff/sorrel/spec and the layout
+    make datasheet   # doc/datasheet.md from doc/values, signoff/pending and the configurations
+
+`make record` needs a finished `signoff run` of every configuration and stops if one is missing. NAME.run holds the
+commit of HEAD when it was recorded, the verdict and the figures of report.json, and the time report.json was
+written. The spectrum and level plots read the model bench's bits.txt and sndr_levels.txt, and TONE_BIN in the
+Makefile must be the bin of the model's tone. `python3 -m sorrel.spectrum --bits FILE --bin K` prints the SNDR of a
+bitstream file (coherent FFT with a Hann window, noise and distortion from the first bin clear of DC up to 24 kHz).
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the SKY130 PDK under
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed in `signoff/pending`, with its measured figure and reason. Python 3 with NumPy and pytest
-runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs these and runs `make test`.
+failing item is listed in `signoff/pending`, with its measured figure and reason. Python 3 with NumPy, Matplotlib
+and pytest runs the measurement code and the plots in `sorrel/` (`requirements.txt`). `.ci/run` installs these and
+runs `make test`.
 
 ## Repository
 
@@ -194,7 +207,7 @@ runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs 
 | `layout/` | the Magic scripts of the ota1 core and the layout picture's script |
 | `tb/` | the ngspice testbenches, one for each bench of `signoff/sorrel.toml` |
 | `signoff/` | the configuration, the copy of the locked limits (`sorrel.limits.toml`, never edited here) and `pending` |
-| `sorrel/` | measurement code that the benches' post scripts run, and the merge of ota1's extracted fingers |
+| `sorrel/` | measurement code that the benches' post scripts run, the merge of ota1's extracted fingers, the SNDR by FFT, the datasheet generator and the plots |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the noise budget, the crossings and the layout picture |
+| `doc/` | the design review table, the design failure notes, the noise budget, the crossings, the plots and the recorded runs of the datasheet (`doc/values/`) |
 | `crossings/` | the configuration of the crossings run outside CI |

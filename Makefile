@@ -18,18 +18,12 @@ DATASHEET_CONFIGS := $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
 .PHONY: typ corners mc crossings gds layout pex dec sndr datasheet record plots test
 
-# signoff sim exits non-zero while the model's match_pct row of the same bench is not measured, so these
-# targets check instead that every run printed its density.
+# Each mod run simulates the transistors, then the model at the same corner and input, and prints both densities.
 typ: pex
-	@mkdir -p build
-	-signoff sim $(CONFIG) mod --corner tt_1v80_27 --at vin=$(INPUTS) | tee build/typ.log
-	@test "$$(grep -c ': density=' build/typ.log)" = 3 || { echo "make typ: a run printed no density" >&2; exit 1; }
+	signoff sim $(CONFIG) mod --corner tt_1v80_27 --at vin=$(INPUTS)
 
 corners: pex
-	@mkdir -p build
-	-signoff sim $(CONFIG) mod --corner ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85 --at vin=$(INPUTS) \
-	  | tee build/corners.log
-	@test "$$(grep -c ': density=' build/corners.log)" = 12 || { echo "make corners: a run printed no density" >&2; exit 1; }
+	signoff sim $(CONFIG) mod --corner ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85 --at vin=$(INPUTS)
 
 mc: pex
 	for corner in ss_1v62_m40 ss_1v62_85; do \
@@ -69,8 +63,10 @@ dec:
 	signoff sim $(CONFIG) dec --corner tt_1v80_27
 	signoff sim $(CONFIG) dec_reset --corner tt_1v80_27
 
-sndr:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# The model's long spectra at one corner: SNDR at -6 dBFS, against level, and the overload recovery.
+CORNER ?= tt_1v80_27
+sndr: pex
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Copies each configuration's last signoff run to doc/values, which the datasheet reads.
 record:

@@ -50,7 +50,7 @@ module sorrel_model (
     // parameter file
     function automatic void load(input string path);
         int    file, count;
-        string name;
+        string name, rest;
         real   first, second;
 
         file = $fopen(path, "r");
@@ -62,7 +62,9 @@ module sorrel_model (
         while (!$feof(file)) begin
             count = $fscanf(file, "%s", name);
             if (count != 1) break;
-            if (name == "ota1_transfer" || name == "ota2_transfer") begin
+            if (name.substr(0, 0) == "#") begin
+                count = $fgets(rest, file);
+            end else if (name == "ota1_transfer" || name == "ota2_transfer") begin
                 count = $fscanf(file, "%f %f", first, second);
                 if (count != 2) $fatal(1, "sorrel_model: %s needs a level and an input", name);
                 if (name == "ota1_transfer") begin

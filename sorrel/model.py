@@ -75,10 +75,10 @@ def transfer(levels, inputs, points=None):
     return levels, inputs
 
 
-def settling(time, output, rises, falls, end_margin=3e-9):
+def settling(time, output, rises, falls, end_margin=3e-9, least_step=0.1):
     """Time constant, slew rate, time left for linear settling and step size, each the median over steps.
 
-    Each step runs from a rise of p2 to just before its fall. The error against the value there falls
+    Each step runs from a rise of p2 to just before its fall, and steps under `least_step` are passed over. The error against the value there falls
     from 1% to 0.1% of the step in ln(10) time constants, and the linear part is taken to start where that
     exponential would have been at the whole step.
     """
@@ -90,8 +90,8 @@ def settling(time, output, rises, falls, end_margin=3e-9):
             raise MeasureError(f"too few points in the step at {rise * 1e9:.1f} ns")
         when, value = time[inside], output[inside]
         step = value[-1] - value[0]
-        if abs(step) < 0.05:
-            raise MeasureError(f"the step at {rise * 1e9:.1f} ns is only {step * 1e3:.1f} mV")
+        if abs(step) < least_step:
+            continue
         error = np.abs(value - value[-1])
         crossed = []
         for share in (1e-2, 1e-3):
@@ -105,6 +105,8 @@ def settling(time, output, rises, falls, end_margin=3e-9):
         slews.append(float(np.max(np.abs(np.diff(value) / np.diff(when)))))
         steps.append(abs(step))
         spans.append(end - rise)
+    if len(taus) < 2:
+        raise MeasureError(f"{len(taus)} steps of at least {least_step * 1e3:.0f} mV, need 2")
     start = float(np.median(starts))
     return {"tau": float(np.median(taus)), "slew": float(np.median(slews)),
             "avail": float(np.median(spans)) - start, "step": float(np.median(steps))}
@@ -121,15 +123,15 @@ def chop_pattern(signs):
     return list(signs)
 
 
-def step_terms(path, start=0.5e-6, settled=0.8e-6):
+def step_terms(path, start=0.5e-6, settled=1.6e-6):
     waves = measure.read_wrdata(path)
     time = waves["time"]
     supply = float(np.max(measure.column(waves, "v(p2)")))
     pulses = measure.high_intervals(time, measure.column(waves, "v(p2)"), supply / 2)
     pulses = [pulse for pulse in pulses if pulse[0] >= start and pulse[1] < time[-1]]
     clean = [pulse for pulse in pulses if pulse[0] >= settled]
-    if len(clean) < 3:
-        raise MeasureError(f"{path}: {len(clean)} phase-2 pulses after {settled * 1e6:g} us, need 3")
+    if len(clean) < 5:
+        raise MeasureError(f"{path}: {len(clean)} phase-2 pulses after {settled * 1e6:g} us, need 5")
     rises = [rise for rise, _ in clean]
     falls = [fall for _, fall in clean]
     first = measure.column(waves, "v(y1p)") - measure.column(waves, "v(y1n)")
@@ -139,8 +141,9 @@ def step_terms(path, start=0.5e-6, settled=0.8e-6):
         for name, value in settling(time, output, rises, falls).items():
             terms[name + suffix] = value
 
-    # charge per cycle from each reference pin, over whole cycles
-    cycles = len(rises) - 1
+    # charge per cycle from each reference pin, over four whole cycles, the decisions' own period
+    rises = rises[:5]
+    cycles = 4
     for name, column in (("q_refp", "i(vmeasp)"), ("q_refn", "i(vmeasn)")):
         current = measure.column(waves, column)
         terms[name] = measure.average(time, current, rises[0], rises[-1]) * (rises[-1] - rises[0]) / cycles
@@ -157,12 +160,13 @@ def parameters(folder):
     table = read_table(os.path.join(folder, "model_ota1.txt"), 3)
     straight = decks.printed(log, "offset_straight_v")
     crossed = decks.printed(log, "offset_crossed_v")
-    ota1_levels, ota1_inputs = transfer(table[:, 0], table[:, 2] - np.interp(0.0, table[:, 0][np.argsort(table[:, 0])],
-                                                                             table[:, 2][np.argsort(table[:, 0])]))
+    # the offsets go to the model apart, since one of them is chopped
+    ota1_levels, ota1_inputs = transfer(table[:, 0], table[:, 2])
+    ota1_inputs = ota1_inputs - np.interp(0.0, ota1_levels, ota1_inputs)
 
     decks.simulate("tb/model_ota2.sp", "model_ota2", folder=folder)
-    waves = measure.read_wrdata(os.path.join(folder, "model_ota2.txt"))
-    ota2_levels, ota2_inputs = transfer(measure.column(waves, "level"), waves["time"], points=80)
+    sweep = read_table(os.path.join(folder, "model_ota2.txt"), 2)
+    ota2_levels, ota2_inputs = transfer(sweep[:, 1], sweep[:, 0], points=80)
 
     decks.simulate("tb/model_step.sp", "model_step", folder=folder)
     steps, chop = step_terms(os.path.join(folder, "model_step.txt"))

@@ -6,7 +6,7 @@
 
 * supply ramp and pins through their source impedances; Vmeasp and Vmeasn read the charge that the
 * integrators draw, before the pins' 1 nF supplies it
-Vdd vdd 0 PWL(0 0 0.2u {vdd})
+Vdd vdd 0 PWL(0 0 0.5u {vdd})
 Vrefp srefp 0 0.6
 Vrefn srefn 0 0
 Rrefp srefp vrefp 1k
@@ -24,7 +24,8 @@ Vinn sinn 0 0.3
 Rinp sinp vinp 1k
 Rinn sinn vinn 1k
 
-* Decisions two up, two down, so that y1 steps by 0.3 V every cycle within -0.6 to 0 V.
+* Decisions two up, two down, so that y1 steps by 0.3 V every cycle. The common mode takes about
+* 1.6 us to settle after the ramp at ss_1v62_m40, so only the steps after that are read.
 Vq sq 0 PULSE(0 {vdd} 284.83n 1n 1n {2*tclk-1n} {4*tclk})
 Rq sq q 1k
 
@@ -42,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y1p) v(y1n) v(y2p) v(y2n) v(p2) v(p2d) v(pc) i(vmeasp) i(vmeasn)
-tran 0.2n 1.32u uic
+tran 0.2n 2.45u uic
 wrdata model_step.txt v(y1p) v(y1n) v(y2p) v(y2n) v(p2) v(p2d) v(pc) i(vmeasp) i(vmeasn)
 .endc
 .end

@@ -177,9 +177,8 @@ counted as 0. For example, the second word after reset already holds 253 bits.
 `tb/dec_bench.sv` checks every word against that sum, computed directly from the weights in the bench, and counts
 missing and stray strobes as failures too. It reads a bit file (one 0 or 1 a line, named by `+bits=`), then
 drives runs of all ones, all zeros and alternating bits of 8 words each. Every word that holds nothing but a run
-must also be +2097151, -2097152 or 0. For now the bit file comes from `tests/cases/dec_loop.py`, the modulator's
-equations with ideal integrators (a -6 dBFS tone at 1.5 kHz, then a slow swing to +-0.85, dither seed 1), and
-the real-number model's bits can take its place through `--bits`. `tb/dec_reset.sv` starts with unknown
+must also be +2097151, -2097152 or 0. The bit file is the real-number model's output for a -1 dBFS tone over
+32,768 cycles, with the ideal loop's parameters of `tests/cases/model_ideal.txt`. `tb/dec_reset.sv` starts with unknown
 registers and bit_in and asserts reset three times: with the clock running, with it stopped and in the middle of a
 word, bit_in unknown for part of each. It counts every sample of data_out and valid that is x or z from the first
 assertion on, on a 1 ns grid and at every change.

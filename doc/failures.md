@@ -339,3 +339,29 @@ common mode at vocm plus the difference between cmfb and vbn, and at the operati
 um against 20 um), which moves the current balance between the PMOS sources and the NMOS sinks. Xnbn was widened
 from 4 to 4.9 um and Xnbl with it to 3.92 um, so vbn drops by about 13 mV and cmfb sits on it: the common-mode
 error is 4.6 mV at tt and at most 33.6 mV over the 60 mismatch samples.
+
+# Model and decimation filter
+
+## model: noise 30 dB too small
+
+The first model drew its Gaussian samples with `$dist_normal`, and a white input noise of 1e-5 V2 a sample, which
+should give 57.6 dB at -6 dBFS, gave 84.3 dB. Under Verilator 5.046 `$dist_normal` did not write its seed back
+(the seed read 7 after three calls), so the samples did not follow the sequence the code was written for. The model
+now draws from its own 64-bit linear congruential generator through the Box-Muller transform, and
+tests/test_model.py holds the model to 57.6 and 54.6 dB for 1e-5 and 2e-5 V2 a sample.
+
+## model parameters: the offset counted twice
+
+ota1's gain deck reads the input that each output level needs, and at zero output that input is the straight chop
+state's offset. The model adds the chopped and unchopped offsets apart, so the transfer is now shifted to pass
+through zero before it goes to the model.
+
+## model parameters: steps read while the common mode settled
+
+The parameter step deck first stopped at 1.32 us and read its steps from 0.8 us. At ss_1v62_m40 the first
+integrator's output common mode was still 1.0 to 1.4 V there (vocm is 0.81 V), and one step was only 17 mV. The deck
+now ramps the supply over 0.5 us, runs to 2.45 us and reads the steps after 1.6 us, where every step is between
+0.29 and 0.30 V. The common mode is still settling there at ss_1v62_m40 (0.96 V at 1.63 us, 0.84 V at 2.12 us), so
+that corner's settling figures are read about 0.1 V above vocm. The second integrator's steps follow y1, so steps under 0.1 V are passed
+over. The reference charge is taken over four cycles, the period of the deck's decisions, since over three it came
+out 25% apart between the two pins.

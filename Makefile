@@ -6,7 +6,7 @@ INPUTS := -0.3,0,0.3
 CROSSINGS := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh
 CROSSING_BENCHES := bias clkgen quant ota2 ota1 noise refcharge step
 
-.PHONY: typ corners mc crossings gds layout pex sndr datasheet test
+.PHONY: typ corners mc crossings gds layout pex flow sndr datasheet test
 
 # signoff sim exits non-zero while the model's match_pct row of the same bench is not measured, so these
 # targets check instead that every run printed its density.
@@ -53,6 +53,10 @@ pex: gds
 	signoff extract signoff/ota1.toml ota1
 	@test -s build/extracted/ota1.spice || { echo "make pex: no extracted netlist" >&2; exit 1; }
 	python3 -m sorrel.merge build/extracted/ota1.spice build/extracted/ota1_merged.spice
+
+# The decimation filter through OpenROAD-flow-scripts, with its slacks and routing violations
+flow:
+	python3 flow/run.py
 
 sndr datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -1,0 +1,39 @@
+# OpenROAD-flow-scripts configuration of the decimation filter (make -f $FLOW_HOME/Makefile DESIGN_CONFIG=...)
+
+DECIMATOR_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = decimator
+export PLATFORM = sky130hd
+
+# source and constraints
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_SLANG_ARGS = --threads 1
+export VERILOG_FILES = $(DECIMATOR_ROOT)/rtl/decimator.sv
+export SDC_FILE = $(DECIMATOR_ROOT)/flow/decimator.sdc
+
+# The flow drops SDC_FILE before clock tree synthesis, so the hook after it finds the SDC here.
+export DECIMATOR_SDC = $(DECIMATOR_ROOT)/flow/decimator.sdc
+
+# slow and fast corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# conb_1 padding before every legalization
+export PRE_DETAIL_PLACE_TCL = $(DECIMATOR_ROOT)/flow/conb_padding.tcl
+export PRE_CTS_TCL = $(DECIMATOR_ROOT)/flow/conb_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(DECIMATOR_ROOT)/flow/conb_padding.tcl
+
+# Timing repair after the tree runs in the hook, once the port budgets have been moved onto the tree.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DECIMATOR_ROOT)/flow/post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# The machine is shared, so every tool runs on one thread.
+export NUM_CORES = 1

@@ -135,6 +135,25 @@ own configuration, signoff/ota1.toml, judges ota1_gain on Magic's netlist as it 
 signoff/ota1.toml` needs zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and
 its planted fault (tests/faults/pair_pattern.patch, one unit of the pair drawn as the other device) fails LVS.
 
+## Decimation filter layout
+
+The decimation filter (`rtl/decimator.sv`) is placed and routed on sky130hd cells by OpenROAD-flow-scripts from
+`$FLOW_HOME`. Its configuration, SDC and step hooks are in `flow/`. `make flow` runs `flow/run.py`, which runs the
+flow from a clean `build/flow/` and then times the routed netlist in OpenSTA with the flow's extracted parasitics, once
+with each Liberty corner loaded. It prints the three figures of the dec_flow bench.
+
+| Figure | Source | Run on dfec31c's RTL |
+|---|---|---|
+| setup_slack_ns | OpenSTA, ss_n40C_1v60 | 103.53 ns |
+| hold_slack_ns | OpenSTA, ff_n40C_1v95 | 0.209 ns |
+| route_violations | detailed routing's DRC report | 0 |
+
+The clock period is 162.76 ns. Each port leaves 30% of the period outside the block, counted from the mean clock
+arrival at the registers once the tree is built, with least delays of 0.1 ns on inputs and 0 on outputs. Cell and net
+delays are derated by 5% early and late. The slow Liberty is at 1.60 V because the PDK has no 1.62 V view. Both
+corners use the flow's one set of OpenRCX rules, where signoff's own timing check would take maximum RC at the slow
+corner and minimum RC at the fast one. The whole run takes about 5 minutes on one thread.
+
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
@@ -178,8 +197,9 @@ Two commands cover the normal work:
 mismatch samples at both slow corners. Each of these first builds the layout and its extraction (`make pex`),
 since the benches simulate the extracted ota1. `make crossings` runs each block's short benches once at the crossings of
 the ranges that CI leaves out (crossings/crossings.toml, outside signoff/ so that CI does not run it), and
-doc/corners.md records them. `make layout` and `make pex` are described under Layout. `make sndr` and `make
-datasheet` stop with an error until their parts are built (signoff/pending).
+doc/corners.md records them. `make layout` and `make pex` are described under Layout, and `make flow` under
+Decimation filter layout. `make sndr` and `make datasheet` stop with an error until their parts are built
+(signoff/pending).
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the SKY130 PDK under
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -191,6 +211,7 @@ runs the measurement code in `sorrel/` (`requirements.txt`). `.ci/run` installs 
 | Folder | Contents |
 |---|---|
 | `ip/` | the blocks |
+| `flow/` | the decimation filter's OpenROAD-flow-scripts configuration, SDC, hooks and `run.py` |
 | `layout/` | the Magic scripts of the ota1 core and the layout picture's script |
 | `tb/` | the ngspice testbenches, one for each bench of `signoff/sorrel.toml` |
 | `signoff/` | the configuration, the copy of the locked limits (`sorrel.limits.toml`, never edited here) and `pending` |

@@ -16,7 +16,7 @@ LEVELS := $(MODEL_RUN)/sndr_levels.txt
 TONE_BIN ?= 11
 DATASHEET_CONFIGS := $(CONFIG) $(filter-out $(CONFIG),$(CONFIGS))
 
-.PHONY: typ corners mc crossings gds layout pex dec sndr datasheet record plots test
+.PHONY: typ corners mc crossings gds layout pex dec flow sndr datasheet record plots test
 
 # Each mod run simulates the transistors, then the model at the same corner and input, and prints both densities.
 typ: pex
@@ -81,6 +81,10 @@ plots:
 	python3 -m sorrel.plots spectrum --bits $(BITS) --bin $(TONE_BIN) --out doc/plots/spectrum.png
 	python3 -m sorrel.plots levels $(LEVELS) --out doc/plots/sndr_levels.png
 	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/plots/ota1_layout.png
+
+# The decimation filter through OpenROAD-flow-scripts, with its slacks and routing violations
+flow:
+	python3 flow/run.py
 
 test: pex
 	@echo "open items, signoff/pending:"; cat signoff/pending

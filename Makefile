@@ -6,11 +6,13 @@ INPUTS := -0.3,0,0.3
 CROSSINGS := ss_1v98_m40,ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh
 CROSSING_BENCHES := bias clkgen quant ota2 ota1 noise refcharge step
 
-# Run folders that the plots read; TONE_BIN is the bin of the model bench's tone in bits.txt
+# Run folders that the plots read. The model plots show the corner of the lowest SNDR in the last run, and
+# TONE_BIN is the model bench's tone (sorrel/model.py).
 RUNS := build/signoff/sorrel/spec
 GAIN_CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
 GAIN_RUNS := $(addprefix $(RUNS)/ota1/,$(GAIN_CORNERS))
-MODEL_RUN := $(RUNS)/model/tt_1v80_27
+PLOT_CORNER ?= ff_1v98_85
+MODEL_RUN := $(RUNS)/model/$(PLOT_CORNER)
 BITS := $(MODEL_RUN)/bits.txt
 LEVELS := $(MODEL_RUN)/sndr_levels.txt
 TONE_BIN ?= 11

@@ -4,8 +4,7 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete cases through it.
 The first reading's findings were fixed in the plan before design work started. The first cut was then read as
 netlists and waveforms, with short runs on copies of its fixtures, and the plan was revised (third table). The second reading's cases were
-found by reading alone, nothing simulated, and each is fixed in the design or, for a part not built yet (S2), kept
-as a rule in signoff/pending. The last column names the bench figure or run that covers each one.
+found by reading alone, nothing simulated, and each is fixed in the design. The last column names the bench figure or run that covers each one.
 
 First reading
 -------------
@@ -32,7 +31,8 @@ First reading
        +-0.4 V over which its gain is held. At 1.62 V the outputs reach 0.38 V and 1.24 V.
      - blocks SNDR
      - Output stacks of ota1 fit within 0.38 V of each rail. The ota1 bench sweeps to +-0.85 V.
-     - ``ota1.gain_wide_db`` at every corner; the model takes gain against output from it (not built yet).
+     - ``ota1.gain_wide_db`` at every corner; the model takes ota1's transfer out to its swing from its own
+       parameter deck (``tb/model_ota1.sp``) at each corner, and ``model.sndr_db`` judges it.
    * - R3
      - Each side of a folded cascode slews with half the tail, and the constant-gm current is lowest at
        ss_1v62_m40. A 60 uA tail slewed for over 30 ns.
@@ -51,8 +51,15 @@ First reading
      - The model's agreement needs the model's density at the same corner and input, and rerunning block benches in
        each mod run would push CI past 45 minutes.
      - blocks model_match
-     - mod becomes a command bench with one short parameter deck when the model lands.
-     - Not built yet (signoff/pending).
+     - mod is a command bench. At each corner and input it runs the transistor deck, then four short parameter
+       decks (ota1's and ota2's transfers, one step transient and .noise, about 80 s at ss_1v62_m40) and the
+       model at the same input, and prints ``match_pct`` beside the density. Nothing is shared between benches.
+       The planted circuit fault of the model (a chop divider that never toggles) aims at the model bench.
+     - ``mod.match_pct`` at every corner and input (row ``model_match``): 0.154% FS at worst in the run at
+       6c67bf5. That run took 38 minutes against 19 for the run at be42552 without the model. Under the run's
+       full load each mod run spent about 2 minutes on its parameter decks and the model's build besides 12
+       minutes on the transistors, the model bench 3 to 4 minutes a corner, the filter's flow about 5 minutes,
+       and the faults 7 minutes, most of it the model bench at five corners under the chop divider fault.
    * - R6
      - At vin = 0 an exactly balanced StrongARM can leave q = qb, and both selects would then short vrefp to vrefn
        through the DAC capacitors.
@@ -86,14 +93,17 @@ Second reading
      - Separate DAC capacitors Cd1 = Cs1 = 1.5 pF per side, reset to vcm in phase 1. The charge that each
        reference gives is then Cd1 (vref - vcm) whatever the input. The feedback factor falls from 0.59 to about
        0.46 and the kT/C noise of the first stage grows, which ota1's gm and the noise budget absorb.
-     - ``mod.ref_p_ua`` and ``mod.ref_n_ua`` against the input; model SNDR with the references in it (not built yet).
+     - ``mod.ref_p_ua`` and ``mod.ref_n_ua`` against the input; ``model.sndr_db``, whose model draws each corner's
+       measured reference charge through 1 kOhm and 1 nF.
    * - S2
      - A full-scale positive input drives a sinc3 decimator by 128 to exactly +2^21, which wraps to negative full
        scale in a 22-bit output.
      - wrong output at full scale
      - The decimator saturates its output at +2097151 after a 23-bit datapath, and its bench runs all ones and all
        zeros.
-     - Not built yet (signoff/pending).
+     - ``dec.failures`` (row ``dec_bench``): the bench checks every word against the direct sinc3 sum, and words
+       made only of all ones must read +2097151. The planted fault tests/faults/dec_unsigned_limit.patch (an
+       unsigned saturation compare) fails it.
    * - S3
      - Phase margin measured only in phase 2 misses the faster loop of phase 1, where the summing node has no input
        capacitors.

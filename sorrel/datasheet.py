@@ -6,6 +6,7 @@ import datetime
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -131,6 +132,12 @@ def read_run(path):
     if not isinstance(figures, dict) or not all(isinstance(value, (int, float)) for value in figures.values()):
         raise MeasureError(f"{path}: figures must be numbers")
     data["figures"] = figures
+    model = data.get("model", {})
+    if not isinstance(model, dict) or not all(
+            isinstance(printed, dict) and all(isinstance(value, (int, float)) for value in printed.values())
+            for printed in model.values()):
+        raise MeasureError(f"{path}: model figures must be numbers")
+    data["model"] = model
     return data
 
 
@@ -140,6 +147,33 @@ def git_head(root="."):
     except (OSError, subprocess.CalledProcessError) as error:
         raise MeasureError(f"cannot read the commit of HEAD ({error})") from None
     return result.stdout.strip()
+
+
+MODEL_FIGURES = ("sndr_db", "peak_sndr_db", "peak_sndr_level_dbfs", "dynamic_range_db", "overload_recovery_cycles")
+
+
+def model_figures(folder):
+    """{corner: {figure: value}} that the model bench printed beside its row, from each corner's command.log.
+
+    A configuration without a model bench has no such folder and gives nothing; a corner whose log lacks a
+    figure fails.
+    """
+    if not os.path.isdir(folder):
+        return {}
+    found = {}
+    for corner in sorted(os.listdir(folder)):
+        log = read_text(os.path.join(folder, corner, "command.log"))
+        printed = {}
+        for name in MODEL_FIGURES:
+            matches = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
+            if not matches:
+                raise MeasureError(f"{folder}/{corner}/command.log: no line '{name} = number'")
+            try:
+                printed[name] = float(matches[-1])
+            except ValueError:
+                raise MeasureError(f"{folder}/{corner}/command.log: '{name} = {matches[-1]}'") from None
+        found[corner] = printed
+    return found
 
 
 def record(config_path, build="build/signoff", out="doc/values", commit=None):
@@ -162,6 +196,8 @@ def record(config_path, build="build/signoff", out="doc/values", commit=None):
         if isinstance(value, (int, float)) and math.isfinite(value):
             figures[key] = value
 
+    model = model_figures(os.path.join(folder, "spec", "model"))
+
     # report.json holds no date of its own, so the run's date is the file's
     date = datetime.datetime.fromtimestamp(os.path.getmtime(report_path), datetime.timezone.utc)
     os.makedirs(out, exist_ok=True)
@@ -175,6 +211,9 @@ def record(config_path, build="build/signoff", out="doc/values", commit=None):
              "",
              "[figures]"]
     lines += [f'"{key}" = {value!r}' for key, value in sorted(figures.items())]
+    for corner, printed in sorted(model.items()):
+        lines += ["", f'[model."{corner}"]']
+        lines += [f'"{key}" = {value!r}' for key, value in printed.items()]
     with open(os.path.join(out, f"{name}.run"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return name
@@ -209,10 +248,20 @@ def number_text(value):
     return f"{value:.4g}"
 
 
+# benches whose decks hold ota1, which every bench of sorrel.toml simulates from its extraction
+HOLD_OTA1 = ("ota1.", "noise.", "step.", "refcharge.", "mod.")
+
+
 def source(row, netlists):
     figure = row["figure"]
     if figure.startswith("model.") or figure == "mod.match_pct":
         return "model"
+    if figure.startswith(("dec.", "dec_reset.")):
+        return "RTL"
+    if figure.startswith("dec_flow."):
+        return "routed netlist"
+    if figure.startswith(HOLD_OTA1) and set(netlists) == {"schematic"}:
+        return "extracted ota1" + (", estimate" if figure.startswith("noise.") else "")
     words = sorted({NETLISTS[netlist] for netlist in netlists})
     text = " and ".join(words)
     if figure.startswith("noise."):
@@ -370,6 +419,25 @@ def build(config_paths, values_folder="doc/values", pending_path="signoff/pendin
     if not area:
         out.append("No recorded run gives the area of the drawn core.")
     out.append("")
+
+    for name, run in runs.items():
+        model = run["model"]
+        if not model:
+            continue
+        worst = max(printed["overload_recovery_cycles"] for printed in model.values())
+        out += ["## Model figures", "",
+                "The model bench prints these beside its row, from the real-number model with each corner's "
+                "parameters. SNDR is taken in 24 kHz by coherent FFT of 65,536 points with a Hann window, at a "
+                "1031.25 Hz tone. The dynamic range runs from the level where SNDR extrapolates to 0 dB up to full "
+                "scale. The overload recovery counts the cycles after 2048 cycles of a 0.9 V input (1.5 times full "
+                f"scale) until both integrators stay within their swing at -6 dBFS: the loop recovers within "
+                f"{worst:.0f} cycles ({worst / 6.144:.1f} us) at every corner.", "",
+                "| Corner | SNDR at -6 dBFS | Peak SNDR | at | Dynamic range | Overload recovery |",
+                "|---|---|---|---|---|---|"]
+        out += [f"| {corner} | {printed['sndr_db']:.2f} dB | {printed['peak_sndr_db']:.2f} dB | "
+                f"{printed['peak_sndr_level_dbfs']:g} dBFS | {printed['dynamic_range_db']:.1f} dB | "
+                f"{printed['overload_recovery_cycles']:.0f} cycles |" for corner, printed in model.items()]
+        out.append("")
 
     others = [(name, key, value) for name, key, value in figures if not key.endswith("area_um2")]
     if others:

@@ -35,21 +35,21 @@ def spice_lines(text):
     return lines
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = read_text(path).splitlines()
+def read_table(path, header=None, columns=None):
+    """Rows of numbers after one header line, as an array. `header` names the header's words exactly, and
+    `columns` gives their count where the names vary."""
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    if header is not None and names != list(header):
+        raise MeasureError(f"{path}: first line is not '{' '.join(header)}'")
+    width = len(names) if columns is None else columns
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -59,6 +59,18 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = read_text(path).splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line is not a header starting with 'time'")
+    data = read_table(path, header=names)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
     return {name: data[:, index] for index, name in enumerate(names)}

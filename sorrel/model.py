@@ -42,23 +42,6 @@ NOISE_NETS = {"chopped": ["gatep", "gaten", "sinkp", "sinkn"], "demodulated": ["
 
 # parameter decks
 
-def read_table(path, columns):
-    """Rows of numbers after one header line, each with the given number of columns."""
-    lines = measure.read_text(path).splitlines()
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no rows")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != columns:
-            raise MeasureError(f"{path}:{number}: expected {columns} numbers, found '{line.strip()}'")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    return np.array(rows)
-
-
 def transfer(levels, inputs, points=None):
     """(levels, inputs) rising in level, with repeated levels dropped, optionally thinned to about `points`."""
     order = np.argsort(levels, kind="stable")
@@ -157,7 +140,7 @@ def step_terms(path, start=0.5e-6, settled=1.6e-6):
 def parameters(folder):
     """Runs the four parameter decks at the corner and writes params.txt for the model."""
     log = decks.simulate("tb/model_ota1.sp", "model_ota1", folder=folder)
-    table = read_table(os.path.join(folder, "model_ota1.txt"), 3)
+    table = measure.read_table(os.path.join(folder, "model_ota1.txt"), header=["level", "gain", "input"])
     straight = decks.printed(log, "offset_straight_v")
     crossed = decks.printed(log, "offset_crossed_v")
     # the offsets go to the model apart, since one of them is chopped
@@ -165,7 +148,7 @@ def parameters(folder):
     ota1_inputs = ota1_inputs - np.interp(0.0, ota1_levels, ota1_inputs)
 
     decks.simulate("tb/model_ota2.sp", "model_ota2", folder=folder)
-    sweep = read_table(os.path.join(folder, "model_ota2.txt"), 2)
+    sweep = measure.read_table(os.path.join(folder, "model_ota2.txt"), columns=2)
     ota2_levels, ota2_inputs = transfer(sweep[:, 1], sweep[:, 0], points=80)
 
     decks.simulate("tb/model_step.sp", "model_step", folder=folder)
@@ -225,7 +208,9 @@ def build(folder):
         raise MeasureError("verilator is not on the PATH")
     target = os.path.join(folder, "model_obj")
     sources = [os.path.join(decks.ROOT, source) for source in SOURCES]
+    # Verilator's own runtime is built without optimization, which halves the build, and the model at -O1.
     result = subprocess.run(["verilator", "--binary", "-j", "1", "-Wno-fatal", "--top-module", "model_run",
+                             "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                              "-Mdir", target, *sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"verilator failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -341,11 +326,11 @@ def sndr(args):
         label = f"m{-level}" if level < 0 else f"p{level}"
         if not math.isnan(value):
             print(f"sndr_{label}_dbfs_db = {value:.3f}")
+    measured = [(level, value) for level, value in results if not math.isnan(value)]
     with open(os.path.join(folder, "sndr_levels.txt"), "w") as handle:
         handle.write("level_dbfs sndr_db\n")
-        for level, value in results:
+        for level, value in measured:
             handle.write(f"{level} {value:.3f}\n")
-    measured = [(level, value) for level, value in results if not math.isnan(value)]
     levels = [level for level, _ in measured]
     values = [value for _, value in measured]
     peak, peak_level = spectrum.peak_sndr(levels, values)

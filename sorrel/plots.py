@@ -9,35 +9,11 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from sorrel import spectrum
-from sorrel.measure import MeasureError, read_text
+from sorrel.measure import MeasureError, read_table
 
 SIZE = (6, 4)
 DPI = 100
 GAIN_SPANS = (0.4, 0.85)
-
-
-def read_table(path, header):
-    """Rows of a text file whose first line is exactly the given header, as an array of floats."""
-    lines = [line for line in read_text(path).splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    if lines[0].split() != header:
-        raise MeasureError(f"{path}: first line is not '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: non-finite values")
-    return table
 
 
 def new_plot():
@@ -60,7 +36,7 @@ def gain(folders, out):
         color = f"C{index}"
         corner = os.path.basename(os.path.normpath(folder))
         for state, style in (("straight", "-"), ("crossed", "--")):
-            table = read_table(os.path.join(folder, f"ota1_gain_{state}.txt"), ["vod", "gain"])
+            table = read_table(os.path.join(folder, f"ota1_gain_{state}.txt"), header=["vod", "gain"])
             if np.any(table[:, 1] <= 0):
                 raise MeasureError(f"{folder}: gain of {state} is not positive")
             order = np.argsort(table[:, 0], kind="stable")
@@ -97,7 +73,7 @@ def spectrum_plot(bits_path, signal_bin, out, band=spectrum.BAND, rate=spectrum.
 
 
 def levels(path, out):
-    table = read_table(path, ["level_dbfs", "sndr_db"])
+    table = read_table(path, header=["level_dbfs", "sndr_db"])
     order = np.argsort(table[:, 0])
     level, value = table[order, 0], table[order, 1]
     peak, at = spectrum.peak_sndr(level, value)

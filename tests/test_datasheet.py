@@ -46,7 +46,7 @@ def test_met_row_gives_its_worst_corner(tmp_path):
 
 def test_missed_row_gives_its_worst_corner_and_input(tmp_path):
     cells = table_row(sheet(tmp_path), "settle")
-    assert cells[2:] == ["at most 60 ns", "61.5 ns", "ss_1v62_85", "vin=-0.3", "schematic", "missed"]
+    assert cells[2:] == ["at most 60 ns", "61.5 ns", "ss_1v62_85", "vin=-0.3", "extracted ota1", "missed"]
 
 
 def test_stretch_row_is_marked(tmp_path):
@@ -184,3 +184,29 @@ def test_record_without_verdict_fails(tmp_path):
     (build / "small" / "report.json").write_text(json.dumps({"figures": {}}))
     with pytest.raises(MeasureError, match="no verdict"):
         datasheet.record(CONFIG, build, tmp_path / "values", commit="0" * 40)
+
+
+def test_model_figures_read_from_each_corner(tmp_path):
+    for corner, sndr in (("tt_1v80_27", "79.9"), ("ff_1v98_85", "78.5")):
+        folder = tmp_path / corner
+        folder.mkdir()
+        (folder / "command.log").write_text(
+            f"model_tau1_ns = 2.4\nsndr_db = {sndr}\npeak_sndr_db = 82.9\npeak_sndr_level_dbfs = -2\n"
+            "dynamic_range_db = 85.8\noverload_recovery_cycles = 13\n")
+    found = datasheet.model_figures(str(tmp_path))
+    assert found["ff_1v98_85"]["sndr_db"] == 78.5
+    assert found["tt_1v80_27"]["peak_sndr_db"] == 82.9
+
+
+def test_model_figures_missing_or_garbled_fail(tmp_path):
+    folder = tmp_path / "tt_1v80_27"
+    folder.mkdir()
+    (folder / "command.log").write_text("sndr_db = 79.9\n")
+    with pytest.raises(MeasureError):
+        datasheet.model_figures(str(tmp_path))
+    (folder / "command.log").write_text(
+        "sndr_db = many\npeak_sndr_db = 82.9\npeak_sndr_level_dbfs = -2\ndynamic_range_db = 85.8\n"
+        "overload_recovery_cycles = 13\n")
+    with pytest.raises(MeasureError):
+        datasheet.model_figures(str(tmp_path))
+    assert datasheet.model_figures(str(tmp_path / "none")) == {}

@@ -97,16 +97,28 @@ def test_recovery_that_never_comes_fails():
         model.recovery_cycles(first, np.zeros(100), 40, 1.0, 1.0, hold=20)
 
 
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("level gain input\n0 1e4 0\n0.3 9e3 2e-5\n")
+    assert measure.read_table(str(path), header=["level", "gain", "input"])[1, 2] == 2e-5
+    assert measure.read_table(str(path), columns=3).shape == (2, 3)
+    with pytest.raises(MeasureError):
+        measure.read_table(str(path), header=["level", "gain"])
+
+
 def test_read_table_rejects_garbled_rows(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("level gain input\n0 1e4 0\n0.3 x 2e-5\n")
     with pytest.raises(MeasureError):
-        model.read_table(str(path), 3)
-    path.write_text("level gain input\n0 1e4\n")
+        measure.read_table(str(path), columns=3)
+    path.write_text("level gain input\n0 1e4\n0.3 9e3\n")
     with pytest.raises(MeasureError):
-        model.read_table(str(path), 3)
+        measure.read_table(str(path), columns=3)
+    path.write_text("level gain input\n0 1e4 nan\n0.3 9e3 0\n")
     with pytest.raises(MeasureError):
-        model.read_table(str(tmp_path / "missing.txt"), 3)
+        measure.read_table(str(path), columns=3)
+    with pytest.raises(MeasureError):
+        measure.read_table(str(tmp_path / "missing.txt"), columns=3)
 
 
 # decks

@@ -31,58 +31,76 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/sorrel.toml` at commit be42552 (19 minutes 10 seconds
-on 8 cores). ota1 is simulated from the extraction of its drawn layout (capacitance only, fingers merged by
-`sorrel/merge.py`), and the other blocks from their schematics with estimated wire loads. Each figure is the worst
-over the five corners of the specification unless a corner is named. The mismatch rows use 30 fixed-seed samples at
-each slow corner. Noise figures are estimates from .noise (doc/noise.md).
+All figures below come from one run of `signoff run signoff/sorrel.toml` at commit 6c67bf5 (38 minutes on 8 cores,
+SIGNOFF OPEN with every failing item in signoff/pending). ota1 is simulated from the extraction of its drawn layout
+(capacitance only, fingers merged by `sorrel/merge.py`), and the other blocks from their schematics with estimated
+wire loads. Each figure is the worst over the five corners of the specification unless a corner is named. The
+mismatch rows use 30 fixed-seed samples at each slow corner. Noise figures, and every noise term of the model, are
+estimates from .noise (doc/noise.md). The datasheet (doc/datasheet.md, `make datasheet`) lists every row.
 
-| Figure | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| ota1 DC gain over +-0.4 V, core alone (`signoff run signoff/ota1.toml`, Magic's netlist) | at least 72 dB | 80.54 dB (84.63 at tt) | ff_1v98_85 | met |
-| ota1 DC gain over +-0.4 V, in the ota1 bench | at least 72 dB | 80.38 dB (85.09 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
-| ota1 DC gain over +-0.85 V | at least 60 dB | 73.76 dB (82.27 at tt) | ss_1v62_85 | met |
-| ota1 gain under mismatch | at least 66 dB | 81.05 dB | ss_1v62_85 | met |
-| ota1 common-mode error under mismatch | at most 50 mV | 33.6 mV | ss_1v62_85 | met |
-| First integrator settling, 0.5 V step to 0.1%, both chop states | at most 60 ns | 46.16 ns (32.00 at tt) | ss_1v62_m40 | met |
-| Settling of a step that ends at +0.8 V | printed | 44.69 ns | ss_1v62_m40 | printed |
-| Summing-node jump left when the short opens | at most 2% | 0.131% | ff_1v98_m40 | met |
-| Reference charge per cycle, spread over -0.3, 0, +0.3 V | at most 1% | 0.718% | ss_1v62_m40 | met |
-| First-integrator noise, SNR with ideal quantization (estimate) | at least 80 dB | 78.66 dB (79.79 at tt) | ff_1v98_85 | missed after three attempts, listed in signoff/pending |
-| ota1 phase margin, both phases and both chop states | at least 60 deg | 82.1 deg | ff_1v98_m40 | met |
-| ota2 phase margin (schematic) | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
-| Boost outputs after p2d, crossings | at most 1 | 1 | tt, ss_1v62_m40, ff_1v98_m40 | met |
-| Boost outputs in phase 1 after the chop edge, crossings | at most 1 | 2 | every corner but ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
-| ota1 output common mode after p2d and the chop edge, crossings | at most 1 | 4 (3 at tt) | ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
-| ota1 and ota2 common mode in the CMFB fixtures, crossings | at most 1 | 0 | | met |
-| Bias current after a 1 us supply ramp and from the zero-current state (schematic) | at least 2 uA | 6.37 uA | ss_1v62_m40 | met |
-| Whole modulator, DC input as density, error | at most 1% FS | 0.895% FS (0.803% at tt) | ss_1v62_85, vin = -0.3 V | met |
-| Power at tt, supply and references | at most 1.7 mW | 1.483 mW | | met |
-| Reference selects on together | 0 ns | 0 ns | | met |
-| Model density against the transistors, model SNDR | | not measured | | the model is not built yet |
-| Decimation filter rows | | not measured in this run | | the bench and the reset test are built since (Decimation filter), the flow is not |
+| Figure | From | Limit | Result | Worst at | Status |
+|---|---|---|---|---|---|
+| Model SNDR at -6 dBFS in 24 kHz | model | at least 78 dB | 78.49 dB (79.89 at tt) | ff_1v98_85 | met; stretch of 84 dB missed |
+| Model density against the transistors, -0.3, 0 and +0.3 V | model and extracted ota1 | at most 0.5% FS | 0.154% FS | ff_1v98_85, vin = -0.3 V | met |
+| Model peak SNDR, dynamic range | model | printed | 81.77 dB at -2 dBFS, 84.4 dB | ff_1v98_85 | printed |
+| Model recovery from 1.5 times full scale | model | printed | 20 cycles (3.3 us) | ff_1v98_m40 | printed |
+| ota1 DC gain over +-0.4 V, core alone (`signoff run signoff/ota1.toml`, Magic's netlist) | extracted ota1 | at least 72 dB | 80.54 dB (84.63 at tt) | ff_1v98_85 | met |
+| ota1 DC gain over +-0.4 V, in the ota1 bench | extracted ota1 | at least 72 dB | 80.38 dB (85.09 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
+| ota1 DC gain over +-0.85 V | extracted ota1 | at least 60 dB | 73.76 dB (82.27 at tt) | ss_1v62_85 | met |
+| ota1 gain under mismatch | extracted ota1 | at least 66 dB | 81.05 dB | ss_1v62_85 | met |
+| ota1 common-mode error under mismatch | extracted ota1 | at most 50 mV | 33.6 mV | ss_1v62_85 | met |
+| First integrator settling, 0.5 V step to 0.1%, both chop states | extracted ota1 | at most 60 ns | 46.16 ns | ss_1v62_m40 | met |
+| Summing-node jump left when the short opens | extracted ota1 | at most 2% | 0.131% | ff_1v98_m40 | met |
+| Reference charge per cycle, spread over -0.3, 0, +0.3 V | extracted ota1 | at most 1% | 0.718% | ss_1v62_m40 | met |
+| First-integrator noise, SNR with ideal quantization (estimate) | extracted ota1 | at least 80 dB | 78.66 dB (79.79 at tt) | ff_1v98_85 | missed after three attempts, listed in signoff/pending |
+| ota1 phase margin, both phases and both chop states | extracted ota1 | at least 60 deg | 82.1 deg | ff_1v98_m40 | met |
+| ota2 phase margin | schematic | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
+| Boost outputs after p2d, crossings | extracted ota1 | at most 1 | 1 | tt | met |
+| Boost outputs in phase 1 after the chop edge, crossings | extracted ota1 | at most 1 | 2 | every corner but ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
+| ota1 output common mode after p2d and the chop edge, crossings | extracted ota1 | at most 1 | 4 (3 at tt) | ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
+| ota1 and ota2 common mode in the CMFB fixtures, crossings | extracted ota1, schematic | at most 1 | 0 | | met |
+| Bias current after a 1 us supply ramp and from the zero-current state | schematic | at least 2 uA | 6.37 uA | ss_1v62_m40 | met |
+| Whole modulator, DC input as density, error | extracted ota1 | at most 1% FS | 0.895% FS (0.803% at tt) | ss_1v62_85, vin = -0.3 V | met |
+| Power at tt, supply and references | extracted ota1 | at most 1.7 mW | 1.483 mW | | met |
+| Reference selects on together | extracted ota1 | 0 ns | 0 ns | | met |
+| Decimation filter bench, failures | RTL | 0 | 0 | | met |
+| Decimation filter reset test, unknown outputs | RTL | 0 | 0 | | met |
+| Decimation filter setup slack (ss_n40C_1v60, 5% derate), hold slack (ff_n40C_1v95), routing violations | routed netlist | at least 0 ns, 0 ns, at most 0 | 103.5 ns, 0.209 ns, 0 | | met |
 
 The clkgen and quant rows (schematic) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at
-ff_1v98_m40 and 22.4 ns at ss_1v62_85. The core's own configuration, `signoff run signoff/ota1.toml` at be42552,
-ends SIGNOFF PASS: zero DRC errors, an LVS match, ota1_gain met at the five corners on Magic's extraction, and its
-layout fault caught.
+ff_1v98_m40 and 22.4 ns at ss_1v62_85. The three planted faults of this configuration are caught: the bias start-up
+tied off fails bias_startup, a chop divider that never toggles drops the model's SNDR to 75.5 dB at ff_1v98_85 and
+fails sndr, and an unsigned saturation compare in the decimation filter fails dec_bench. The core's own
+configuration, `signoff run signoff/ota1.toml` at 6c67bf5, ends SIGNOFF PASS: zero DRC errors, an LVS match,
+ota1_gain met at the five corners on Magic's extraction, and its layout fault caught.
 
-Bit density at tt_1v80_27 from the same run:
+The model's SNDR at -6 dBFS lies within half a dB of the noise bench's estimate at each corner, and its margin over
+78 dB is least at ff_1v98_85 (0.49 dB):
 
-| vin | density | error | vrefp current | vrefn current |
-|---|---|---|---|---|
-| -0.3 V | 0.24599 | 0.803% FS | 3.876 uA | -3.820 uA |
-| 0 V | 0.49985 | 0.031% FS | 3.872 uA | -3.806 uA |
-| +0.3 V | 0.75324 | 0.648% FS | 3.877 uA | -3.821 uA |
+| Corner | Model SNDR at -6 dBFS | noise_snr (estimate) | Peak SNDR | Dynamic range | Overload recovery |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 79.89 dB | 79.79 dB | 82.87 dB at -1 dBFS | 85.8 dB | 13 cycles |
+| ss_1v62_m40 | 80.49 dB | 80.77 dB | 83.12 dB at -2 dBFS | 86.8 dB | 8 cycles |
+| ss_1v62_85 | 78.98 dB | 79.35 dB | 82.63 dB at -2 dBFS | 85.1 dB | 11 cycles |
+| ff_1v98_m40 | 79.91 dB | 80.41 dB | 82.92 dB at -1 dBFS | 86.4 dB | 20 cycles |
+| ff_1v98_85 | 78.49 dB | 78.66 dB | 81.77 dB at -2 dBFS | 84.4 dB | 12 cycles |
+
+Bit density at tt_1v80_27 from the same run, on the transistors and in the model at the same input:
+
+| vin | density | error | model density | match | vrefp current | vrefn current |
+|---|---|---|---|---|---|---|
+| -0.3 V | 0.24599 | 0.803% FS | 0.24660 | 0.123% FS | 3.876 uA | -3.820 uA |
+| 0 V | 0.49985 | 0.031% FS | 0.50000 | 0.030% FS | 3.872 uA | -3.806 uA |
+| +0.3 V | 0.75324 | 0.648% FS | 0.75340 | 0.031% FS | 3.877 uA | -3.821 uA |
 
 The error at +-0.3 V is mostly the fixed droop of the references: each pin gives Cs1 x 0.3 V a cycle plus switch
-charge through its 1 kOhm, and the triangular window over 160 bits adds up to 0.11%.
+charge through its 1 kOhm, and the triangular window over 160 bits adds up to 0.11%. The model draws the charge per
+cycle that its step deck measures at the pins (0.69 pC from vrefp and 0.57 pC into vrefn at tt) and reads 0.679%
+at both inputs.
 
-Estimates of the ideal loop with ota1's measured gain against output (shared/scripts/loop_estimate.py, a design aid
-and not a sign-off figure, run on the schematic's gain sweeps at 37fb7c1, before the layout): 85.58 dB at tt, 84.81
-dB at ss_1v62_m40, 84.48 dB at ss_1v62_85, 84.70 dB at ff_1v98_m40 and 85.07 dB at ff_1v98_85. They have not been
-rerun on the extraction, whose ota1 bench now writes the gain at 20 output levels per chop state
-(ota1_gain_straight.txt and ota1_gain_crossed.txt in each run's folder).
+Before the model, the ideal loop with ota1's measured gain against output was estimated by a design aid outside CI
+(shared/scripts/loop_estimate.py, on the schematic's gain sweeps at 37fb7c1): 84.48 to 85.58 dB over the corners.
+The model now carries the same gain curve, read on the extraction, together with the noise and the references.
 
 A clean-clone `.ci/run` at f6c69ff (the same circuits and layout as be42552, with an empty HOME) built the layout
 from its scripts, ended SIGNOFF PASS for signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0
@@ -173,6 +191,52 @@ Each block is a hand-written SPICE subcircuit in its own file under `ip/`.
 Cs1 is 1.75 pF, between the 1.5 pF that keeps the references' droop low and the 2 pF that keeps kT/C low. At 2 pF
 the noise estimate gains only 0.3 dB (doc/noise.md) for 14% more droop against the 1% DC limit. The noise bench and
 doc/noise.md give the noise lines at 1.75 pF.
+
+## Model
+
+`model/sorrel_model.sv` is a real-number SystemVerilog model of the whole loop, built by Verilator, that takes one
+step per clock cycle. It keeps the loop equations above, in volts, with each integrator moving its capacitors'
+charge onto Cf against the static transfer of its own OTA:
+
+    y1 = y1' + g1 (vin + e - v vref) + (1 + p1 + g1) s1(y1) - (1 + p1) s1(y1')
+    s1(y) = c (vos_c + f_c) + vos_u + f_u - E1(y)
+
+where y1' is the output after phase 1, E1(y) is the input that ota1 needs for the output y (read at the corner from
+the OTA's own operating points, so the leak grows with the swing), c is the chop sign, f_c and f_u are the chopped
+and unchopped flicker noise, e holds kT/C and ota1's sampled thermal noise, and vref is the difference of the two
+reference pins at that cycle. Phase 1 carries the chop step onto y1 in the same way, with Cf1 alone. The second
+integrator is the same with Cs2 on y1 and Cd2 on the DAC, and no chopper. Each integrator then settles toward that
+value with a slew limit and one time constant, and stops at its OTA's swing. The reference pins lose a fixed charge
+per cycle into 1 nF and recover through 1 kOhm.
+
+Each corner's parameters come from four short decks, simulated through signoff's header and netlist of that corner,
+so that the model sees the same extracted ota1 as the transistor benches:
+
+| Deck | Gives |
+|---|---|
+| `tb/model_ota1.sp` | ota1's input against differential output out to the servo's 30 mV clamp, which sets its swing, and the offset in each chop state |
+| `tb/model_ota2.sp` | the same for ota2 from a DC sweep |
+| `tb/model_step.sp` | both integrators' time constant, slew rate and time left for linear settling after 0.3 V steps, the charge that each reference pin gives per cycle, and the chop sequence that clkgen makes |
+| `tb/noise.sp` | kT/C and ota1's sampled thermal noise as variances per sample, and the flicker coefficients K (of K/f) of the chopped and the unchopped devices |
+
+The flicker noise is a sum of twelve first-order processes, two a decade from 10 Hz, which follows K/f within 4% from
+100 Hz to 1 MHz and reads 38% high at the chop frequency. Every noise figure of the model is an estimate from .noise, since
+ngspice has no periodic noise analysis and its devices are silent in transient. The second integrator's kT/C is
+8kT/Cs2, and ota2's own noise is left out. Cs1/Cf1 and Cs2/Cf2 are taken as their design ratio of 0.5 (both are made
+of the same MIM), and the summing-node parasitics as 0.15 and 0.1 of Cf, which scale only the leak.
+
+Two command benches of `signoff/sorrel.toml` run it (`sorrel/model.py`):
+
+- **mod** runs the transistor deck `tb/mod.sp` as before, then the parameter decks and the model at the same corner
+  and input, and prints the model's density over the same window of 160 bits beside the transistors' as
+  `match_pct`, the difference as a share of full scale.
+- **model** runs the parameter decks and the model's long spectra: 65,536 points after 2048 cycles, a tone on bin 11
+  (1031.25 Hz), SNDR by coherent FFT with a Hann window up to 24 kHz (`sorrel/spectrum.py`). It prints sndr_db at
+  -6 dBFS, SNDR at levels from -80 to +2 dBFS (sndr_levels.txt), the peak, the dynamic range, and the cycles that
+  the loop needs to come back within its -6 dBFS range after 2048 cycles of a 0.9 V input (1.5 times full scale).
+
+`make sndr CORNER=ss_1v62_m40` runs the model bench at one corner. The model bench takes about 3 minutes a corner,
+and each mod run about 2 minutes more than its transistor deck (the parameter decks and Verilator's build).
 
 ## Decimation filter
 

@@ -59,6 +59,17 @@ The extraction gains 0.15 to 0.3 dB over the schematic, mostly in the thermal li
 estimated wire loads are gone and Cf1 is now 3.51 pF with its plate-edge coupling. The row is still missed at tt,
 ss_1v62_85 and ff_1v98_85.
 
+## In the model
+
+The model bench (README, Model) takes four of these lines at each corner from the same noise deck: kT/C and ota1's
+thermal line become white samples of OSR times their in-band power, and the chopped and unchopped flicker become
+K/f processes with K from each group's flicker over the band. The chopped process and ota1's offset are multiplied
+by the chop sign that clkgen makes in the model's step deck. The model's SNDR at -6 dBFS in the run at 6c67bf5 was
+79.89 dB at tt, 80.49 dB at ss_1v62_m40, 78.98 dB at ss_1v62_85, 79.91 dB at ff_1v98_m40 and 78.49 dB at
+ff_1v98_85, within half a dB of noise_snr at each corner, and these are estimates too. With the chop divider held
+(the planted fault tests/faults/chop_divider_stuck.patch) the chopped flicker stays in the band and the model gives
+75.5 dB at ff_1v98_85.
+
 ## Attempts on noise_snr
 
 Each figure is the estimate at ff_1v98_85, the worst corner, from `signoff sim signoff/sorrel.toml noise` on a

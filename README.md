@@ -272,10 +272,9 @@ fails, and runs the bench in Icarus 13. `python3 -m sorrel.dec reset` runs the r
 and exit non-zero when a tool is missing or not Icarus 13, a compile or a simulation fails, or the count is not
 printed. `make dec` runs both through `signoff sim` at tt_1v80_27.
 
-On this branch `make dec` gives 0 failures over 248 words (25,600 bits of the loop and six runs) and 0 unknowns
-over 924,454 samples. The planted fault `tests/faults/dec_unsigned_limit.patch` declares the saturation limit
-without `signed`, which makes its compare unsigned, and gives 125 failures on a patched copy. The flow rows
-(dec_setup_slack, dec_hold_slack, dec_route) have no flow yet.
+In the run at 6c67bf5 the bench gave 0 failures over 304 words (32,768 bits of the model and six runs) and the
+reset test 0 unknowns over 924,454 samples. The planted fault `tests/faults/dec_unsigned_limit.patch` declares the
+saturation limit without `signed`, which makes its compare unsigned, and the bench then fails.
 
 ## Pins and levels
 

@@ -102,11 +102,13 @@ Before the model, the ideal loop with ota1's measured gain against output was es
 (shared/scripts/loop_estimate.py, on the schematic's gain sweeps at 37fb7c1): 84.48 to 85.58 dB over the corners.
 The model now carries the same gain curve, read on the extraction, together with the noise and the references.
 
-A clean-clone `.ci/run` at f6c69ff (the same circuits and layout as be42552, with an empty HOME) built the layout
-from its scripts, ended SIGNOFF PASS for signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0
-and the same figures; its `make test` took 1161 s (19 minutes), of which the layout, its extraction and the core's
-configuration take under a minute. Most of the time goes to the 15 mod runs (about 7 minutes each) and the ota1
-bench's 65 runs, 60 of them mismatch samples of about 25 s each.
+A clean-clone `.ci/run` at 1062ad2 (the circuits, model and benches of 6c67bf5, with an empty HOME) built the layout
+from its scripts, ended SIGNOFF PASS for signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0,
+and gave the same 331 figures as the run at 6c67bf5. Its `make test` took 2311 s (38.5 minutes), against 1161 s
+before the model. The spec check took 1904 s and the faults 328 s. Most of the time goes to the 15 mod runs, each
+of which now simulates the transistors for about 9 to 12 minutes, then the model's parameter decks and build for
+about 2 minutes, and to the ota1 bench's 60 mismatch samples. The model bench takes 3 to 4 minutes a corner and the
+filter's flow about 5 minutes.
 
 ## Layout
 

@@ -24,6 +24,7 @@ module model_run;
         if ($value$plusargs("trace=%s", trace_path)) begin
             trace_file = $fopen(trace_path, "w");
             if (trace_file == 0) $fatal(1, "model_run: cannot write %s", trace_path);
+            $fwrite(trace_file, "y1 y2\n");
         end
         out_file = $fopen(out_path, "w");
         if (out_file == 0) $fatal(1, "model_run: cannot write %s", out_path);

@@ -202,7 +202,7 @@ module sorrel_model (
     end
 
     always @(posedge clk) begin
-        real v, chop, flicker_c, flicker_u, error1, sum1_end1, y1_phase1, y1_sampled;
+        real v, chop, flicker_c, flicker_u, error1, sampled1, sum1_end1, y1_phase1, y1_sampled;
         real y1_ideal, y1_next, reference, y2_ideal, y2_next, recovery;
 
         // decision on the second integrator's last output
@@ -221,6 +221,7 @@ module sorrel_model (
             flicker_u += unchopped_stage[k];
         end
         error1 = chop * (offset_chopped + flicker_c) + offset_unchopped + flicker_u;
+        sampled1 = gaussian($sqrt(thermal1 + ktc1));
 
         // phase 1: the chop edge moves the summing node, and Cf1 alone carries it to the output
         y1_phase1 = y1;
@@ -238,7 +239,7 @@ module sorrel_model (
         // phase 2, first integrator: Cs1 shared by input and DAC
         y1_ideal = y1_phase1;
         for (int i = 0; i < 4; i++)
-            y1_ideal = y1_phase1 + g1 * (vin + gaussian($sqrt(thermal1 + ktc1)) - v * reference)
+            y1_ideal = y1_phase1 + g1 * (vin + sampled1 - v * reference)
                        + (1 + p1 + g1) * (error1 - needed(y1_ideal, ota1_points, ota1_level, ota1_input))
                        - (1 + p1) * sum1_end1;
         y1_next = clip(settle(y1_phase1, y1_ideal, tau1, slew1, avail1, step1), ota1_points, ota1_level);

@@ -5,7 +5,6 @@ import contextlib
 import io
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +14,6 @@ import numpy as np
 from sorrel import decks, measure, noise, post, spectrum
 from sorrel.measure import MeasureError
 
-BOLTZMANN = 1.380649e-23
 PERIOD = 1 / 6.144e6
 FULL_SCALE = 0.6
 POINTS = 65536
@@ -37,7 +35,6 @@ SEED = 7
 DENSITY = ["density", "--file", "mod.txt", "--clock", "v(xdut.p2)", "--after", "2e-6",
            "--selects", "v(xdut.sp)", "v(xdut.sn)", "--supply", "i(vdd)",
            "--reference", "ref_p", "i(vrefp)", "0.6", "--reference", "ref_n", "i(vrefn)", "0"]
-NOISE_NETS = {"chopped": ["gatep", "gaten", "sinkp", "sinkn"], "demodulated": ["foldp", "foldn"]}
 
 
 # parameter decks
@@ -61,9 +58,9 @@ def transfer(levels, inputs, points=None):
 def settling(time, output, rises, falls, end_margin=3e-9, least_step=0.1):
     """Time constant, slew rate, time left for linear settling and step size, each the median over steps.
 
-    Each step runs from a rise of p2 to just before its fall, and steps under `least_step` are passed over. The error against the value there falls
-    from 1% to 0.1% of the step in ln(10) time constants, and the linear part is taken to start where that
-    exponential would have been at the whole step.
+    Each step runs from a rise of p2 to just before its fall, and steps under `least_step` are passed over.
+    The error against the value there falls from 1% to 0.1% of the step in ln(10) time constants, and the
+    linear part is taken to start where that exponential would have been at the whole step.
     """
     taus, starts, slews, steps, spans = [], [], [], [], []
     for rise, fall in zip(rises, falls):
@@ -158,7 +155,7 @@ def parameters(folder):
     shutil.copy(decks.environment("SIGNOFF_NETLIST"), os.path.join(folder, "noise_cells.spice"))
     states = noise.measure_states(folder, [("straight", "noise_straight.raw"), ("crossed", "noise_crossed.raw")],
                                   "noise_values.txt", "noise_cells.spice", "xdut", "ota1",
-                                  NOISE_NETS["chopped"], NOISE_NETS["demodulated"])
+                                  noise.CHOPPED_NETS, noise.DEMODULATED_NETS)
     lines, _ = states[noise.worse(states)]
     temperature = float(decks.environment("SIGNOFF_TEMP"))
 
@@ -173,7 +170,7 @@ def parameters(folder):
         "flicker_unchopped": lines["unchopped_flicker_k"],
         "thermal1": lines["ota1_thermal_v2"] * noise.OSR,
         "ktc1": lines["kt_c_v2"] * noise.OSR,
-        "ktc2": 8 * BOLTZMANN * (temperature + 273.15) / CS2,
+        "ktc2": 8 * noise.BOLTZMANN * (temperature + 273.15) / CS2,
         "seed": SEED,
     })
     path = os.path.join(folder, "params.txt")
@@ -238,7 +235,7 @@ def run(binary, params, out, cycles, amplitude=0.0, dc=0.0, change=None, dc_afte
 
 
 def read_trace(path, cycles):
-    table = np.loadtxt(path, ndmin=2)
+    table = measure.read_table(path, header=["y1", "y2"])
     if table.shape != (cycles, 2):
         raise MeasureError(f"{path}: expected {cycles} rows of y1 and y2")
     return table[:, 0], table[:, 1]

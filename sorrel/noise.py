@@ -16,6 +16,9 @@ BAND = (20.0, 24e3)
 WHOLE = (1.0, 10e9)
 SIGNAL_V2 = 0.045
 QUANTIZATION_V2 = 1.03e-10
+# ota1's nets between the two choppers, and after the demodulator
+CHOPPED_NETS = ("gatep", "gaten", "sinkp", "sinkn")
+DEMODULATED_NETS = ("foldp", "foldn")
 LINES = ("kt_c_v2", "ota1_thermal_v2", "chopped_flicker_v2", "unchopped_flicker_v2", "total_v2")
 
 
@@ -359,11 +362,12 @@ def main(argv=None):
     parser.add_argument("--ota", default="xdut", help="instance of ota1 in the deck")
     parser.add_argument("--netlist", required=True, help="the deck's cells, holding the OTA's subcircuit")
     parser.add_argument("--subckt", default="ota1", help="the OTA's subcircuit")
-    parser.add_argument("--chopped-net", action="append", required=True,
-                        help="a net between the modulator and the demodulator, for example sinkp")
-    parser.add_argument("--demodulated-net", action="append", required=True,
-                        help="a net after the demodulator, for example foldp")
+    parser.add_argument("--chopped-net", action="append",
+                        help="a net between the modulator and the demodulator (default: ota1's)")
+    parser.add_argument("--demodulated-net", action="append", help="a net after the demodulator (default: ota1's)")
     args = parser.parse_args(argv)
+    args.chopped_net = args.chopped_net or list(CHOPPED_NETS)
+    args.demodulated_net = args.demodulated_net or list(DEMODULATED_NETS)
 
     try:
         folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -365,3 +365,10 @@ now ramps the supply over 0.5 us, runs to 2.45 us and reads the steps after 1.6 
 that corner's settling figures are read about 0.1 V above vocm. The second integrator's steps follow y1, so steps under 0.1 V are passed
 over. The reference charge is taken over four cycles, the period of the deck's decisions, since over three it came
 out 25% apart between the two pins.
+
+## model: a new noise sample at each iteration
+
+The first integrator's implicit charge equation is solved by four fixed-point iterations, and the first model drew
+a fresh thermal and kT/C sample inside the loop, so each cycle used four draws and kept the last. The variance was
+right, but the draws no longer matched the equations. The sample is now drawn once a cycle before the iterations,
+which moved the model's SNDR at tt from 79.888 to 79.875 dB.

@@ -55,12 +55,11 @@ First reading
        decks (ota1's and ota2's transfers, one step transient and .noise, about 80 s at ss_1v62_m40) and the
        model at the same input, and prints ``match_pct`` beside the density. Nothing is shared between benches.
        The planted circuit fault of the model (a chop divider that never toggles) aims at the model bench.
-     - ``mod.match_pct`` at every corner and input (row ``model_match``): 0.154% FS at worst in the run at
-       6c67bf5. That run took 38 minutes against 19 for the run at be42552 without the model, and a clean-clone
-       CI run at 1062ad2 took 2311 s in ``make test``. Under the run's full load each mod run spent about 2
-       minutes on its parameter decks and the model's build besides 12 minutes on the transistors, the model
-       bench 3 to 4 minutes a corner, the filter's flow about 5 minutes, and the faults 7 minutes, most of it
-       the model bench at five corners under the chop divider fault.
+     - ``mod.match_pct`` at every corner and input (row ``model_match``): 0.154% FS at worst in the clean-clone CI
+       run at eab5eb1, whose ``make test`` took 2386 s against 1161 s before the model. In the full run at
+       6c67bf5, under full load, each mod run spent about 2 minutes on its parameter decks and the model's build
+       besides 12 minutes on the transistors, the model bench 3 to 4 minutes a corner, the filter's flow about 5
+       minutes, and the faults 7 minutes, most of it the model bench at five corners under the chop divider fault.
    * - R6
      - At vin = 0 an exactly balanced StrongARM can leave q = qb, and both selects would then short vrefp to vrefn
        through the DAC capacitors.

@@ -31,8 +31,8 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/sorrel.toml` at commit 6c67bf5 (38 minutes on 8 cores,
-SIGNOFF OPEN with every failing item in signoff/pending). ota1 is simulated from the extraction of its drawn layout
+All figures below come from the clean-clone CI run of `signoff run signoff/sorrel.toml` at commit eab5eb1 (32 minutes
+for its spec check and 6 for its faults on 8 cores, SIGNOFF OPEN with every failing item in signoff/pending). ota1 is simulated from the extraction of its drawn layout
 (capacitance only, fingers merged by `sorrel/merge.py`), and the other blocks from their schematics with estimated
 wire loads. Each figure is the worst over the five corners of the specification unless a corner is named. The
 mismatch rows use 30 fixed-seed samples at each slow corner. Noise figures, and every noise term of the model, are
@@ -40,10 +40,10 @@ estimates from .noise (doc/noise.md). The datasheet (doc/datasheet.md, `make dat
 
 | Figure | From | Limit | Result | Worst at | Status |
 |---|---|---|---|---|---|
-| Model SNDR at -6 dBFS in 24 kHz | model | at least 78 dB | 78.49 dB (79.89 at tt) | ff_1v98_85 | met; stretch of 84 dB missed |
+| Model SNDR at -6 dBFS in 24 kHz | model | at least 78 dB | 79.23 dB (79.88 at tt) | ss_1v62_85 | met; stretch of 84 dB missed |
 | Model density against the transistors, -0.3, 0 and +0.3 V | model and extracted ota1 | at most 0.5% FS | 0.154% FS | ff_1v98_85, vin = -0.3 V | met |
-| Model peak SNDR, dynamic range | model | printed | 81.77 dB at -2 dBFS, 84.4 dB | ff_1v98_85 | printed |
-| Model recovery from 1.5 times full scale | model | printed | 20 cycles (3.3 us) | ff_1v98_m40 | printed |
+| Model peak SNDR, dynamic range | model | printed | 82.30 dB at -1 dBFS, 85.2 dB | tt, ff_1v98_85 | printed |
+| Model recovery from 1.5 times full scale | model | printed | 19 cycles (3.1 us) | ff_1v98_m40 | printed |
 | ota1 DC gain over +-0.4 V, core alone (`signoff run signoff/ota1.toml`, Magic's netlist) | extracted ota1 | at least 72 dB | 80.54 dB (84.63 at tt) | ff_1v98_85 | met |
 | ota1 DC gain over +-0.4 V, in the ota1 bench | extracted ota1 | at least 72 dB | 80.38 dB (85.09 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
 | ota1 DC gain over +-0.85 V | extracted ota1 | at least 60 dB | 73.76 dB (82.27 at tt) | ss_1v62_85 | met |
@@ -69,21 +69,23 @@ estimates from .noise (doc/noise.md). The datasheet (doc/datasheet.md, `make dat
 
 The clkgen and quant rows (schematic) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at
 ff_1v98_m40 and 22.4 ns at ss_1v62_85. The three planted faults of this configuration are caught: the bias start-up
-tied off fails bias_startup, a chop divider that never toggles drops the model's SNDR to 75.5 dB at ff_1v98_85 and
-fails sndr, and an unsigned saturation compare in the decimation filter fails dec_bench. The core's own
-configuration, `signoff run signoff/ota1.toml` at 6c67bf5, ends SIGNOFF PASS: zero DRC errors, an LVS match,
+tied off fails bias_startup, a chop divider that never toggles drops the model's SNDR to 74.4 to 76.6 dB over the
+corners and fails sndr, and an unsigned saturation compare in the decimation filter fails dec_bench. The core's own
+configuration, `signoff run signoff/ota1.toml` in the same CI run, ends SIGNOFF PASS: zero DRC errors, an LVS match,
 ota1_gain met at the five corners on Magic's extraction, and its layout fault caught.
 
-The model's SNDR at -6 dBFS lies within half a dB of the noise bench's estimate at each corner, and its margin over
-78 dB is least at ff_1v98_85 (0.49 dB):
+The model's SNDR at -6 dBFS lies within about 1 dB of the noise bench's estimate at each corner. Each corner runs one
+seeded record, and the scatter between noise draws is of that size: in the earlier run at 6c67bf5, which drew four
+thermal samples a cycle and kept the last (doc/failures.md), the same corners gave 78.49 to 80.49 dB, with the least
+at ff_1v98_85. The margin over 78 dB is therefore about 1 dB, not more.
 
 | Corner | Model SNDR at -6 dBFS | noise_snr (estimate) | Peak SNDR | Dynamic range | Overload recovery |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 79.89 dB | 79.79 dB | 82.87 dB at -1 dBFS | 85.8 dB | 13 cycles |
-| ss_1v62_m40 | 80.49 dB | 80.77 dB | 83.12 dB at -2 dBFS | 86.8 dB | 8 cycles |
-| ss_1v62_85 | 78.98 dB | 79.35 dB | 82.63 dB at -2 dBFS | 85.1 dB | 11 cycles |
-| ff_1v98_m40 | 79.91 dB | 80.41 dB | 82.92 dB at -1 dBFS | 86.4 dB | 20 cycles |
-| ff_1v98_85 | 78.49 dB | 78.66 dB | 81.77 dB at -2 dBFS | 84.4 dB | 12 cycles |
+| tt_1v80_27 | 79.88 dB | 79.79 dB | 82.30 dB at -1 dBFS | 86.4 dB | 13 cycles |
+| ss_1v62_m40 | 80.87 dB | 80.77 dB | 82.75 dB at -1 dBFS | 87.3 dB | 8 cycles |
+| ss_1v62_85 | 79.23 dB | 79.35 dB | 82.36 dB at -2 dBFS | 86.0 dB | 11 cycles |
+| ff_1v98_m40 | 81.02 dB | 80.41 dB | 83.23 dB at -2 dBFS | 87.0 dB | 19 cycles |
+| ff_1v98_85 | 79.54 dB | 78.66 dB | 82.67 dB at -1 dBFS | 85.2 dB | 12 cycles |
 
 Bit density at tt_1v80_27 from the same run, on the transistors and in the model at the same input:
 
@@ -102,13 +104,12 @@ Before the model, the ideal loop with ota1's measured gain against output was es
 (shared/scripts/loop_estimate.py, on the schematic's gain sweeps at 37fb7c1): 84.48 to 85.58 dB over the corners.
 The model now carries the same gain curve, read on the extraction, together with the noise and the references.
 
-A clean-clone `.ci/run` at 1062ad2 (the circuits, model and benches of 6c67bf5, with an empty HOME) built the layout
-from its scripts, ended SIGNOFF PASS for signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0,
-and gave the same 331 figures as the run at 6c67bf5. Its `make test` took 2311 s (38.5 minutes), against 1161 s
-before the model. The spec check took 1904 s and the faults 328 s. Most of the time goes to the 15 mod runs, each
-of which now simulates the transistors for about 9 to 12 minutes, then the model's parameter decks and build for
-about 2 minutes, and to the ota1 bench's 60 mismatch samples. The model bench takes 3 to 4 minutes a corner and the
-filter's flow about 5 minutes.
+A clean-clone `.ci/run` at eab5eb1 with an empty HOME built the layout from its scripts, ended SIGNOFF PASS for
+signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0, and is the run quoted above. Its `make test`
+took 2386 s (40 minutes), against 1161 s before the model: the spec check 1924 s and the faults 367 s. Most of the
+time goes to the 15 mod runs, each of which simulates the transistors for about 9 to 12 minutes, then the model's
+parameter decks and build for about 2 minutes, and to the ota1 bench's 60 mismatch samples. The model bench takes 3
+to 4 minutes a corner and the filter's flow about 5 minutes. An earlier clean-clone run at 1062ad2 took 2311 s.
 
 ## Layout
 
@@ -274,7 +275,7 @@ fails, and runs the bench in Icarus 13. `python3 -m sorrel.dec reset` runs the r
 and exit non-zero when a tool is missing or not Icarus 13, a compile or a simulation fails, or the count is not
 printed. `make dec` runs both through `signoff sim` at tt_1v80_27.
 
-In the run at 6c67bf5 the bench gave 0 failures over 304 words (32,768 bits of the model and six runs) and the
+In the run at eab5eb1 the bench gave 0 failures over 304 words (32,768 bits of the model and six runs) and the
 reset test 0 unknowns over 924,454 samples. The planted fault `tests/faults/dec_unsigned_limit.patch` declares the
 saturation limit without `signed`, which makes its compare unsigned, and the bench then fails.
 

@@ -371,4 +371,5 @@ out 25% apart between the two pins.
 The first integrator's implicit charge equation is solved by four fixed-point iterations, and the first model drew
 a fresh thermal and kT/C sample inside the loop, so each cycle used four draws and kept the last. The variance was
 right, but the draws no longer matched the equations. The sample is now drawn once a cycle before the iterations,
-which moved the model's SNDR at tt from 79.888 to 79.875 dB.
+which moved the model's SNDR at tt from 79.888 to 79.875 dB and at the other corners by up to 1.1 dB (ff_1v98_m40
+from 79.91 to 81.02 dB), the scatter of one seeded record a corner.

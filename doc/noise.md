@@ -64,11 +64,12 @@ ss_1v62_85 and ff_1v98_85.
 The model bench (README, Model) takes four of these lines at each corner from the same noise deck: kT/C and ota1's
 thermal line become white samples of OSR times their in-band power, and the chopped and unchopped flicker become
 K/f processes with K from each group's flicker over the band. The chopped process and ota1's offset are multiplied
-by the chop sign that clkgen makes in the model's step deck. The model's SNDR at -6 dBFS in the run at 6c67bf5 was
-79.89 dB at tt, 80.49 dB at ss_1v62_m40, 78.98 dB at ss_1v62_85, 79.91 dB at ff_1v98_m40 and 78.49 dB at
-ff_1v98_85, within half a dB of noise_snr at each corner, and these are estimates too. With the chop divider held
-(the planted fault tests/faults/chop_divider_stuck.patch) the chopped flicker stays in the band and the model gives
-75.5 dB at ff_1v98_85.
+by the chop sign that clkgen makes in the model's step deck. The model's SNDR at -6 dBFS in the clean-clone CI run
+at eab5eb1 was 79.88 dB at tt, 80.87 dB at ss_1v62_m40, 79.23 dB at ss_1v62_85, 81.02 dB at ff_1v98_m40 and 79.54 dB
+at ff_1v98_85, within about 1 dB of noise_snr at each corner, and these are estimates too. One seeded record a corner
+scatters by about 1 dB between noise draws (78.49 dB at ff_1v98_85 in the run at 6c67bf5). With the chop divider
+held (the planted fault tests/faults/chop_divider_stuck.patch) the chopped flicker stays in the band and the model
+gives 74.4 to 76.6 dB over the corners.
 
 ## Attempts on noise_snr
 

@@ -302,8 +302,9 @@ contributions, and the input pair's region of the layout.
      - thin margin on sndr
      - 1 pF from each output of ota1 to vss, which narrows the band of ota1's sampled thermal noise in phase 2
        (ota1 thermal 3.07e-10 to 1.71e-10 V2 at ff_1v98_85). Longer sinks, larger FAn devices, more current and a
-       1.5 pF load were tried and not kept (doc/noise.md, attempts 4 to 9). noise_snr is 79.80 dB at ff_1v98_85 and
-       met at the other four corners; the row stays in signoff/pending.
+       1.5 pF load were tried and not kept (doc/noise.md, attempts 4 to 9). In the clean-clone CI run at 5b3b17e
+       noise_snr is 79.80 dB at ff_1v98_85 and met at the other four corners, and the model's sndr is 80.39 dB
+       at worst; noise_snr stays in signoff/pending.
      - Row ``noise_snr`` at every corner; the model's ``sndr`` and its margin at every corner (README).
    * - J2
      - After p1d the boost outputs rang at about 330 MHz at tt_1v80_27. No bench measured a boost loop's own
@@ -331,5 +332,6 @@ contributions, and the input pair's region of the layout.
      - a locked row missed inside the ranges
      - The cascodes are twice as wide, so both output stacks stay in saturation at +-0.85 V at ff_1v62_85 with
        ota1's bias unchanged. `make crossings` runs on the extraction and includes the mod bench at ff_1v62_85 and
-       ss_1v98_m40 at the three inputs.
+       ss_1v98_m40 at the three inputs. In its run at b89f152 ota1_gain_wide gave 60.91 dB at ff_1v62_85 and
+       boost_ringing 1 crossing at ss_1v98_m40; the crossings still missed are listed in signoff/pending.
      - `make crossings`; doc/corners.md gives every figure of its run.

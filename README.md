@@ -31,8 +31,8 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 ## Results
 
-All figures below come from the clean-clone CI run of `signoff run signoff/sorrel.toml` at commit eab5eb1 (32 minutes
-for its spec check and 6 for its faults on 8 cores, SIGNOFF OPEN with every failing item in signoff/pending). ota1 is simulated from the extraction of its drawn layout
+All figures below come from the clean-clone CI run of `signoff run signoff/sorrel.toml` at commit 5b3b17e (32 minutes
+for its spec check and 7 for its faults on 8 cores, SIGNOFF OPEN with every failing item in signoff/pending). ota1 is simulated from the extraction of its drawn layout
 (capacitance only, fingers merged by `sorrel/merge.py`), and the other blocks from their schematics with estimated
 wire loads. Each figure is the worst over the five corners of the specification unless a corner is named. The
 mismatch rows use 30 fixed-seed samples at each slow corner. Noise figures, and every noise term of the model, are
@@ -40,76 +40,73 @@ estimates from .noise (doc/noise.md). The datasheet (doc/datasheet.md, `make dat
 
 | Figure | From | Limit | Result | Worst at | Status |
 |---|---|---|---|---|---|
-| Model SNDR at -6 dBFS in 24 kHz | model | at least 78 dB | 79.23 dB (79.88 at tt) | ss_1v62_85 | met; stretch of 84 dB missed |
-| Model density against the transistors, -0.3, 0 and +0.3 V | model and extracted ota1 | at most 0.5% FS | 0.154% FS | ff_1v98_85, vin = -0.3 V | met |
-| Model peak SNDR, dynamic range | model | printed | 82.30 dB at -1 dBFS, 85.2 dB | tt, ff_1v98_85 | printed |
-| Model recovery from 1.5 times full scale | model | printed | 19 cycles (3.1 us) | ff_1v98_m40 | printed |
-| ota1 DC gain over +-0.4 V, core alone (`signoff run signoff/ota1.toml`, Magic's netlist) | extracted ota1 | at least 72 dB | 80.54 dB (84.63 at tt) | ff_1v98_85 | met |
-| ota1 DC gain over +-0.4 V, in the ota1 bench | extracted ota1 | at least 72 dB | 80.38 dB (85.09 at tt) | ff_1v98_85 | met; stretch of 80 dB met |
-| ota1 DC gain over +-0.85 V | extracted ota1 | at least 60 dB | 73.76 dB (82.27 at tt) | ss_1v62_85 | met |
-| ota1 gain under mismatch | extracted ota1 | at least 66 dB | 81.05 dB | ss_1v62_85 | met |
-| ota1 common-mode error under mismatch | extracted ota1 | at most 50 mV | 33.6 mV | ss_1v62_85 | met |
-| First integrator settling, 0.5 V step to 0.1%, both chop states | extracted ota1 | at most 60 ns | 46.16 ns | ss_1v62_m40 | met |
-| Summing-node jump left when the short opens | extracted ota1 | at most 2% | 0.131% | ff_1v98_m40 | met |
-| Reference charge per cycle, spread over -0.3, 0, +0.3 V | extracted ota1 | at most 1% | 0.718% | ss_1v62_m40 | met |
-| First-integrator noise, SNR with ideal quantization (estimate) | extracted ota1 | at least 80 dB | 78.66 dB (79.79 at tt) | ff_1v98_85 | missed after three attempts, listed in signoff/pending |
-| ota1 phase margin, both phases and both chop states | extracted ota1 | at least 60 deg | 82.1 deg | ff_1v98_m40 | met |
-| ota2 phase margin | schematic | at least 60 deg | 76.5 deg | ff_1v98_m40 | met |
-| Boost outputs after p2d, crossings | extracted ota1 | at most 1 | 1 | tt | met |
-| Boost outputs in phase 1 after the chop edge, crossings | extracted ota1 | at most 1 | 2 | every corner but ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
-| ota1 output common mode after p2d and the chop edge, crossings | extracted ota1 | at most 1 | 4 (3 at tt) | ff_1v98_m40 | missed after three attempts, listed in signoff/pending |
-| ota1 and ota2 common mode in the CMFB fixtures, crossings | extracted ota1, schematic | at most 1 | 0 | | met |
-| Bias current after a 1 us supply ramp and from the zero-current state | schematic | at least 2 uA | 6.37 uA | ss_1v62_m40 | met |
-| Whole modulator, DC input as density, error | extracted ota1 | at most 1% FS | 0.895% FS (0.803% at tt) | ss_1v62_85, vin = -0.3 V | met |
-| Power at tt, supply and references | extracted ota1 | at most 1.7 mW | 1.483 mW | | met |
-| Reference selects on together | extracted ota1 | 0 ns | 0 ns | | met |
-| Decimation filter bench, failures | RTL | 0 | 0 | | met |
-| Decimation filter reset test, unknown outputs | RTL | 0 | 0 | | met |
-| Decimation filter setup slack (ss_n40C_1v60, 5% derate), hold slack (ff_n40C_1v95), routing violations | routed netlist | at least 0 ns, 0 ns, at most 0 | 103.5 ns, 0.209 ns, 0 | | met |
+| Model SNDR at -6 dBFS in 24 kHz | model | at least 78 dB | 80.39 dB (80.83 at tt) | ff_1v98_85 | met, 2.4 dB over the limit; stretch of 84 dB missed |
+| Model density against the transistors, -0.3, 0 and +0.3 V | model and extracted ota1 | at most 0.5% FS | 0.1844% FS | ff_1v98_m40 vin=0.3 | met |
+| ota1 DC gain over +-0.4 V, in the ota1 bench | extracted ota1 | at least 72 dB | 79.359 dB | ff_1v98_85 | met; stretch of 80 dB missed at ff_1v98_85 |
+| ota1 DC gain over +-0.85 V | extracted ota1 | at least 60 dB | 76.598 dB | ss_1v62_85 | met |
+| ota1 gain under mismatch | extracted ota1 | at least 66 dB | 81.777 dB | ss_1v62_85 sample 26 | met |
+| ota1 common-mode error under mismatch | extracted ota1 | at most 50 mV | 27.167 mV | ss_1v62_85 sample 7 | met |
+| First integrator settling, 0.5 V step to 0.1%, both chop states | extracted ota1 | at most 60 ns | 55.099 ns | ss_1v62_m40 | met |
+| Summing-node jump left when the short opens | extracted ota1 | at most 2% | 1.178% | ss_1v62_m40 | met |
+| Reference charge per cycle, spread over -0.3, 0, +0.3 V | extracted ota1 | at most 1% | 1.0339% | ss_1v62_m40 | see signoff/pending |
+| First-integrator noise, SNR with ideal quantization (estimate) | extracted ota1 | at least 80 dB | 79.798 dB | ff_1v98_85 | missed after nine attempts, listed in signoff/pending |
+| ota1 main-loop phase margin, double injection, both phases and chop states | extracted ota1 | at least 60 deg | 71.153 deg | ff_1v98_m40 | met |
+| FAn boost loop margin, phase-1 load | extracted ota1 | at least 60 deg | 76.964 deg | ss_1v62_m40 | met |
+| FAn boost loop margin, phase-2 load | extracted ota1 | at least 60 deg | 75.102 deg | ss_1v62_m40 | met |
+| FAp boost loop margin, phase-1 load | extracted ota1 | at least 60 deg | 68.893 deg | ss_1v62_m40 | met |
+| FAp boost loop margin, phase-2 load | extracted ota1 | at least 60 deg | 68.944 deg | ss_1v62_m40 | met |
+| ota1 common-mode loop margin, worse phase | extracted ota1 | at least 60 deg | 80.865 deg | ss_1v62_m40 | met |
+| ota2 phase margin | schematic | at least 60 deg | 76.503 deg | ff_1v98_m40 | met |
+| Boost outputs after p2d, | extracted ota1 | at most 1 | 1 | ff_1v98_85 | met |
+| Boost outputs in phase 1 after the chop edge, | extracted ota1 | at most 1 | 1 | tt_1v80_27 | met |
+| ota1 output common mode after p2d and the chop edge, | extracted ota1 | at most 1 | 2 | ff_1v98_85 | missed at ff_1v98_85 alone, out_of_reach with three records, listed in signoff/pending |
+| Bias current after a 1 us supply ramp | schematic | at least 2 uA | 6.3684 uA | ss_1v62_m40 | met |
+| Whole modulator, DC input as density, error | extracted ota1 | at most 1% FS | 0.8025% FS | ss_1v62_85 vin=-0.3 | met |
+| Power at tt, supply and references | extracted ota1 | at most 1.7 mW | 1.4836 mW | tt_1v80_27 vin=0.0 | met |
+| Reference selects on together | extracted ota1 | 0 ns | 0 ns | tt_1v80_27 vin=-0.3 | met |
+| Decimation filter bench, reset test, setup and hold slack, routing violations | RTL, routed netlist | 0, 0, at least 0 ns, 0 ns, 0 | 0, 0, 103.53, 0.2094, 0 | | met |
 
-The clkgen and quant rows (schematic) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at
-ff_1v98_m40 and 22.4 ns at ss_1v62_85. The three planted faults of this configuration are caught: the bias start-up
-tied off fails bias_startup, a chop divider that never toggles drops the model's SNDR to 74.4 to 76.6 dB over the
-corners and fails sndr, and an unsigned saturation compare in the decimation filter fails dec_bench. The core's own
-configuration, `signoff run signoff/ota1.toml` in the same CI run, ends SIGNOFF PASS: zero DRC errors, an LVS match,
-ota1_gain met at the five corners on Magic's extraction, and its layout fault caught.
-
-The model's SNDR at -6 dBFS lies within about 1 dB of the noise bench's estimate at each corner. Each corner runs one
-seeded record, and the scatter between noise draws is of that size: in the earlier run at 6c67bf5, which drew four
-thermal samples a cycle and kept the last (doc/failures.md), the same corners gave 78.49 to 80.49 dB, with the least
-at ff_1v98_85. The margin over 78 dB is therefore about 1 dB, not more.
+The model's SNDR at -6 dBFS is 80.39 dB at worst (ff_1v98_85), 2.4 dB over the 78 dB of the specification, where the run at eab5eb1 gave 79.23 dB. Each corner runs one seeded record, which scatters by about 1 dB between noise draws, so the margin is about 2 dB, not more. The noise estimate and the model agree within about 1 dB at each corner.
 
 | Corner | Model SNDR at -6 dBFS | noise_snr (estimate) | Peak SNDR | Dynamic range | Overload recovery |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 79.88 dB | 79.79 dB | 82.30 dB at -1 dBFS | 86.4 dB | 13 cycles |
-| ss_1v62_m40 | 80.87 dB | 80.77 dB | 82.75 dB at -1 dBFS | 87.3 dB | 8 cycles |
-| ss_1v62_85 | 79.23 dB | 79.35 dB | 82.36 dB at -2 dBFS | 86.0 dB | 11 cycles |
-| ff_1v98_m40 | 81.02 dB | 80.41 dB | 83.23 dB at -2 dBFS | 87.0 dB | 19 cycles |
-| ff_1v98_85 | 79.54 dB | 78.66 dB | 82.67 dB at -1 dBFS | 85.2 dB | 12 cycles |
+| tt_1v80_27 | 80.83 dB | 80.89 dB | 83.43 dB at -2 dBFS | 87.6 dB | 13 cycles |
+| ss_1v62_m40 | 81.90 dB | 81.87 dB | 84.69 dB at -2 dBFS | 88.5 dB | 8 cycles |
+| ss_1v62_85 | 80.53 dB | 80.64 dB | 83.65 dB at -3 dBFS | 87.1 dB | 11 cycles |
+| ff_1v98_m40 | 80.92 dB | 81.39 dB | 84.07 dB at -1 dBFS | 87.8 dB | 19 cycles |
+| ff_1v98_85 | 80.39 dB | 79.80 dB | 83.10 dB at -2 dBFS | 86.2 dB | 12 cycles |
 
 Bit density at tt_1v80_27 from the same run, on the transistors and in the model at the same input:
 
 | vin | density | error | model density | match | vrefp current | vrefn current |
 |---|---|---|---|---|---|---|
-| -0.3 V | 0.24599 | 0.803% FS | 0.24660 | 0.123% FS | 3.876 uA | -3.820 uA |
-| 0 V | 0.49985 | 0.031% FS | 0.50000 | 0.030% FS | 3.872 uA | -3.806 uA |
-| +0.3 V | 0.75324 | 0.648% FS | 0.75340 | 0.031% FS | 3.877 uA | -3.821 uA |
+| -0.3 V | 0.24660 | 0.679% FS | 0.24660 | 0.001% FS | 3.873 uA | -3.837 uA |
+| 0 V | 0.49985 | 0.031% FS | 0.50000 | 0.030% FS | 3.872 uA | -3.832 uA |
+| +0.3 V | 0.75340 | 0.679% FS | 0.75370 | 0.061% FS | 3.873 uA | -3.835 uA |
+
+The clkgen and quant rows (schematic) are met at every corner. The short lasts 16.0 ns at tt, 11.0 ns at
+ff_1v98_m40 and 22.4 ns at ss_1v62_85. The three planted faults of this configuration are caught in the same run:
+the bias start-up tied off fails bias_startup, a chop divider that never toggles drops the model's SNDR to 74.9 to
+76.8 dB over the corners and fails sndr, and an unsigned saturation compare in the decimation filter fails
+dec_bench. The core's own configuration, `signoff run signoff/ota1.toml` in the same CI run, ends SIGNOFF PASS: zero
+DRC errors, an LVS match, ota1_gain met at the five corners on Magic's extraction, and its layout fault caught.
 
 The error at +-0.3 V is mostly the fixed droop of the references: each pin gives Cs1 x 0.3 V a cycle plus switch
 charge through its 1 kOhm, and the triangular window over 160 bits adds up to 0.11%. The model draws the charge per
 cycle that its step deck measures at the pins (0.69 pC from vrefp and 0.57 pC into vrefn at tt) and reads 0.679%
 at both inputs.
 
-Before the model, the ideal loop with ota1's measured gain against output was estimated by a design aid outside CI
-(shared/scripts/loop_estimate.py, on the schematic's gain sweeps at 37fb7c1): 84.48 to 85.58 dB over the corners.
+Before the model, the ideal loop with ota1's measured gain against output was estimated by a design aid kept outside
+the project (the loop estimate beside the architecture plan, on the schematic's gain sweeps at 37fb7c1): 84.48 to 85.58 dB over the corners.
 The model now carries the same gain curve, read on the extraction, together with the noise and the references.
 
-A clean-clone `.ci/run` at eab5eb1 with an empty HOME built the layout from its scripts, ended SIGNOFF PASS for
+A clean-clone `.ci/run` at 5b3b17e with an empty HOME built the layout from its scripts, ended SIGNOFF PASS for
 signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0, and is the run quoted above. Its `make test`
-took 2386 s (40 minutes), against 1161 s before the model: the spec check 1924 s and the faults 367 s. Most of the
-time goes to the 15 mod runs, each of which simulates the transistors for about 9 to 12 minutes, then the model's
-parameter decks and build for about 2 minutes, and to the ota1 bench's 60 mismatch samples. The model bench takes 3
-to 4 minutes a corner and the filter's flow about 5 minutes. An earlier clean-clone run at 1062ad2 took 2311 s.
+took 2404 s (40 minutes): the spec check 1922 s and the faults 409 s. Most of the time goes to the 15 mod runs, each
+of which simulates the transistors for about 9 to 12 minutes, then the model's parameter decks and build, and to the
+ota1 bench's 60 mismatch samples. The clean-clone run before it, at 9880ea0, failed: one of ota1's operating points
+in the model's gain deck landed 0.2 mV off its neighbours at tt, so the transfer was not monotonic and every mod and
+model run stopped there; 5b3b17e takes the transfer from the integral of one over the gain (doc/failures.md).
 
 ## Layout
 

@@ -83,11 +83,14 @@ The model bench (README, Model) takes four of these lines at each corner from th
 thermal line become white samples of OSR times their in-band power, and the chopped and unchopped flicker become
 K/f processes with K from each group's flicker over the band. The chopped process and ota1's offset are multiplied
 by the chop sign that clkgen makes in the model's step deck. The model's SNDR at -6 dBFS in the clean-clone CI run
-at eab5eb1 was 79.88 dB at tt, 80.87 dB at ss_1v62_m40, 79.23 dB at ss_1v62_85, 81.02 dB at ff_1v98_m40 and 79.54 dB
-at ff_1v98_85, within about 1 dB of noise_snr at each corner, and these are estimates too. One seeded record a corner
-scatters by about 1 dB between noise draws (78.49 dB at ff_1v98_85 in the run at 6c67bf5). With the chop divider
-held (the planted fault tests/faults/chop_divider_stuck.patch) the chopped flicker stays in the band and the model
-gives 74.4 to 76.6 dB over the corners.
+at 5b3b17e, with the kept circuit of attempt 9, was 80.83 dB at tt, 81.90 dB at ss_1v62_m40, 80.53 dB at ss_1v62_85,
+80.92 dB at ff_1v98_m40 and 80.39 dB at ff_1v98_85, within about 1 dB of noise_snr in the same run (80.89, 81.87,
+80.64, 81.39 and 79.80 dB), and these are estimates too. The least, 80.39 dB at ff_1v98_85, is 2.4 dB over the 78
+dB of the specification; since one seeded record a corner scatters by about 1 dB between noise draws (78.49 dB at
+ff_1v98_85 in the run at 6c67bf5, before the loads), the margin is about 2 dB. The clean-clone run at eab5eb1, before
+the loads and the wider cascodes, gave 79.23 to 81.02 dB. With the chop divider held (the planted fault
+tests/faults/chop_divider_stuck.patch) the chopped flicker stays in the band and the model gives 74.9 to 76.8 dB over
+the corners in the run at 5b3b17e.
 
 ## Attempts on noise_snr
 

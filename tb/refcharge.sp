@@ -19,7 +19,7 @@ Rcm scm vcm 1k
 Vclk sclk 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Rclk sclk clk 1k
 
-* 32 cycles at 0 V, then 12 at -0.3 V and 12 at +0.3 V, each with decisions of the same density
+* 48 cycles at 0 V, then 12 at -0.3 V and 12 at +0.3 V, each with decisions of the same density
 .include $ROOT/tb/refcharge_stimulus.inc
 Rinp sinp vinp 1k
 Rinn sinn vinn 1k
@@ -41,15 +41,15 @@ XCs2n cs2_n vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .control
 set num_threads=1
 save i(vsensep) i(vsensen) v(y1p) v(y1n)
-tran 0.2n 9.24479u uic
+tran 0.2n 11.84896u uic
 
 * charge over eight cycles at each input, from the middle of phase 1
-meas tran tmp_qp_m03 integ i(vsensep) from=5.98145u to=7.28353u
-meas tran tmp_qp_0 integ i(vsensep) from=4.02832u to=5.33040u
-meas tran tmp_qp_p03 integ i(vsensep) from=7.93457u to=9.23665u
-meas tran tmp_qn_m03 integ i(vsensen) from=5.98145u to=7.28353u
-meas tran tmp_qn_0 integ i(vsensen) from=4.02832u to=5.33040u
-meas tran tmp_qn_p03 integ i(vsensen) from=7.93457u to=9.23665u
+meas tran tmp_qp_m03 integ i(vsensep) from=8.58561u to=9.88770u
+meas tran tmp_qp_0 integ i(vsensep) from=6.63249u to=7.93457u
+meas tran tmp_qp_p03 integ i(vsensep) from=10.53874u to=11.84082u
+meas tran tmp_qn_m03 integ i(vsensen) from=8.58561u to=9.88770u
+meas tran tmp_qn_0 integ i(vsensen) from=6.63249u to=7.93457u
+meas tran tmp_qn_p03 integ i(vsensen) from=10.53874u to=11.84082u
 let qrefp_m03_pc = 1e12 * tmp_qp_m03 / 8
 echo "qrefp_m03_pc = $&qrefp_m03_pc"
 let qrefp_0_pc = 1e12 * tmp_qp_0 / 8

@@ -16,9 +16,10 @@ STEP_CYCLES = (
 )
 
 # refcharge: decision patterns whose density matches each DC input, so y1 stays bounded. The first input
-# runs 24 cycles before it is measured, because ota1's output common mode is still settling until then.
+# runs 40 cycles before it is measured, because ota1's output common mode is still settling until then
+# (about 0.7 us a decade at ss_1v62_m40 with the output loads).
 REFCHARGE_CYCLES = (
-    [(0.0, 0), (0.0, 1)] * 16
+    [(0.0, 0), (0.0, 1)] * 24
     + [(-0.3, 1), (-0.3, 0), (-0.3, 0), (-0.3, 0)] * 3
     + [(0.3, 0), (0.3, 1), (0.3, 1), (0.3, 1)] * 3
 )

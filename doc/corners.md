@@ -48,7 +48,7 @@ as it must while a row is missed.
 | boost_ringing | at most 1 | 1 | 1 | 0 | 0 |
 | boost_ringing_chop | at most 1 | 0 | **2, missed** | 0 | 1 |
 | int1_cm_ringing | at most 1 | 0 | 1 | **2, missed** | **2, missed** |
-| ref_charge_spread | at most 1% | met, 0.52 to 0.70% (worst ss_1v62_m40_rclow) | | | |
+| ref_charge_spread (bench with the 40-cycle lead-in, see below) | at most 1% | 0.363% | 0.497% | 0.290% | 0.457% |
 | noise_snr (estimate from .noise) | at least 80 dB | 82.02 dB | **79.77 dB, missed** | 81.35 dB | 80.50 dB |
 
 The whole modulator at the three inputs:
@@ -61,6 +61,10 @@ The whole modulator at the three inputs:
 | ss_1v98_m40, -0.3 V | 0.24645 | 0.710% FS | 0.24599 | | 1.135 mW |
 | ss_1v98_m40, 0 V | 0.50000 | 0% FS | 0.50000 | | 1.135 mW |
 | ss_1v98_m40, +0.3 V | 0.75401 | 0.803% FS | 0.75386 | | 1.135 mW |
+
+The ref_charge_spread row comes from `signoff sim crossings/crossings.toml refcharge` at the four crossings with
+the files of b5c8d71, whose refcharge bench runs 40 cycles before its first window. The run at b89f152, with 24
+cycles, read 0.52 to 0.70% while ota1's output common mode was still settling (doc/failures.md).
 
 mod_dc, model_match and mod_select_overlap (0 ns) are met at both crossings. The specification holds power and
 mod_dc_typ at tt_1v80_27 alone, but `signoff sim --corner` judges them at whatever corner it is given, so the run

@@ -41,26 +41,26 @@ XCs2n cs2_n vcm sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .control
 set num_threads=1
 save i(vsensep) i(vsensen) v(y1p) v(y1n)
-tran 0.2n 11.84896u uic
+tran 0.2n $&stop uic
 
-* charge over eight cycles at each input, from the middle of phase 1
-meas tran tmp_qp_m03 integ i(vsensep) from=8.58561u to=9.88770u
-meas tran tmp_qp_0 integ i(vsensep) from=6.63249u to=7.93457u
-meas tran tmp_qp_p03 integ i(vsensep) from=10.53874u to=11.84082u
-meas tran tmp_qn_m03 integ i(vsensen) from=8.58561u to=9.88770u
-meas tran tmp_qn_0 integ i(vsensen) from=6.63249u to=7.93457u
-meas tran tmp_qn_p03 integ i(vsensen) from=10.53874u to=11.84082u
-let qrefp_m03_pc = 1e12 * tmp_qp_m03 / 8
+* charge over the last eight cycles at each input, from the middle of phase 1
+meas tran tmp_qp_m03 integ i(vsensep) from=$&window_m03_start to=$&window_m03_end
+meas tran tmp_qp_0 integ i(vsensep) from=$&window_0_start to=$&window_0_end
+meas tran tmp_qp_p03 integ i(vsensep) from=$&window_p03_start to=$&window_p03_end
+meas tran tmp_qn_m03 integ i(vsensen) from=$&window_m03_start to=$&window_m03_end
+meas tran tmp_qn_0 integ i(vsensen) from=$&window_0_start to=$&window_0_end
+meas tran tmp_qn_p03 integ i(vsensen) from=$&window_p03_start to=$&window_p03_end
+let qrefp_m03_pc = 1e12 * tmp_qp_m03 / window_cycles
 echo "qrefp_m03_pc = $&qrefp_m03_pc"
-let qrefp_0_pc = 1e12 * tmp_qp_0 / 8
+let qrefp_0_pc = 1e12 * tmp_qp_0 / window_cycles
 echo "qrefp_0_pc = $&qrefp_0_pc"
-let qrefp_p03_pc = 1e12 * tmp_qp_p03 / 8
+let qrefp_p03_pc = 1e12 * tmp_qp_p03 / window_cycles
 echo "qrefp_p03_pc = $&qrefp_p03_pc"
-let qrefn_m03_pc = -1e12 * tmp_qn_m03 / 8
+let qrefn_m03_pc = -1e12 * tmp_qn_m03 / window_cycles
 echo "qrefn_m03_pc = $&qrefn_m03_pc"
-let qrefn_0_pc = -1e12 * tmp_qn_0 / 8
+let qrefn_0_pc = -1e12 * tmp_qn_0 / window_cycles
 echo "qrefn_0_pc = $&qrefn_0_pc"
-let qrefn_p03_pc = -1e12 * tmp_qn_p03 / 8
+let qrefn_p03_pc = -1e12 * tmp_qn_p03 / window_cycles
 echo "qrefn_p03_pc = $&qrefn_p03_pc"
 let qp = vector(3)
 let qn = vector(3)

@@ -471,20 +471,20 @@ ss_1v62_m40 stayed at 0 (scratch copies of the step bench with stage1's selects 
 
 The clean-clone CI runs at 9880ea0 and 5b3b17e read ref_charge_spread at 1.034% at ss_1v62_m40 (at most 1%),
 against 0.59% with the new selects before the loads. The short was the first suspect, since the loads leave 1.18% of
-the summing-node jump when it opens. Rtimer at 240, 195 and 185 um (207 um kept) moved the short at ss_1v62_m40 by
-+3.2, -1.2 and -2.1 ns and gave a spread of 1.62%, 1.02% and 1.12% there, with short_residual at 0.57%, 1.55% and
+the summing-node jump when it opens. Rtimer at 240, 195 and 185 um (207 um kept), a short 16% longer, 6% shorter and
+11% shorter, gave a spread of 1.62%, 1.02% and 1.12% at ss_1v62_m40, with short_residual at 0.57%, 1.55% and
 1.87% (`signoff sim signoff/sorrel.toml step refcharge clkgen` on scratch copies of 48594d8). The short was not the
 cause.
 
-A copy of the refcharge deck at ss_1v62_m40 that wrote the bottom plates, summing nodes and outputs each cycle showed
-the cause. Over the 0 V window (cycles 24 to 32) the bottom plates' common mode at the select edge was 0.2947 V on
-average against 0.2985 and 0.2995 V over the -0.3 and +0.3 V windows, because the summing nodes' common mode was
-still rising after the start-up overshoot of ota1's output common mode (1.55 V near 1.1 us, then falling with about
-0.7 us a decade). The 4 mV is Cs1 x 4 mV, about 1.2% of the charge a cycle, more from vrefp and less into vrefn. The
-bench now runs 40 cycles at 0 V before its first window (tb/stimulus.py), where the common mode at the select edge
-is within 1 mV of its end value. With it the row reads 0.16 to 0.48% over the five corners (worst ff_1v98_85) and
-0.29 to 0.50% at the four crossings (worst ff_1v62_85), from `signoff sim` on the refcharge bench with the files
-of b5c8d71. No part of the circuit was changed.
+A copy of the refcharge deck at ss_1v62_m40 that wrote the bottom plates, summing nodes and outputs each cycle
+showed the cause. Over the 0 V window (cycles 24 to 32) the bottom plates' common mode at the select edge was 0.2947
+V on average against 0.2985 and 0.2995 V over the -0.3 and +0.3 V windows, because the summing nodes' common mode
+was still rising after the start-up overshoot of ota1's output common mode (1.55 V near 1.1 us, then falling with a
+time constant of about 0.7 us). The 4 mV is Cs1 x 4 mV, about 1.2% of the charge a cycle, more from vrefp and less
+into vrefn. The bench now runs 40 cycles at 0 V before its first window (tb/stimulus.py), where the common mode at
+the select edge is within 1 mV of its end value. With it the row reads 0.16 to 0.48% over the five corners (worst
+ff_1v98_85) and 0.29 to 0.50% at the four crossings (worst ff_1v62_85), from `signoff sim` on the refcharge bench
+with the files of b5c8d71. No part of the circuit was changed.
 
 ## model parameters: an operating point 0.2 mV off
 

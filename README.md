@@ -31,7 +31,7 @@ noise of the pair and the sinks leaves the band. The chop state toggles once a c
 
 ## Results
 
-All figures below come from the clean-clone CI run of `signoff run signoff/sorrel.toml` at commit 513f486 (36 minutes
+All figures below come from the clean-clone CI run of `signoff run signoff/sorrel.toml` at commit f57e4de (34 minutes
 for its spec check and 7 for its faults on 8 cores, SIGNOFF OPEN with every failing item in signoff/pending). ota1 is simulated from the extraction of its drawn layout
 (capacitance only, fingers merged by `sorrel/merge.py`), and the other blocks from their schematics with estimated
 wire loads. Each figure is the worst over the five corners of the specification unless a corner is named. The
@@ -48,7 +48,7 @@ estimates from .noise (doc/noise.md). The datasheet (doc/datasheet.md, `make dat
 | ota1 common-mode error under mismatch | extracted ota1 | at most 50 mV | 27.167 mV | ss_1v62_85 sample 7 | met |
 | First integrator settling, 0.5 V step to 0.1%, both chop states | extracted ota1 | at most 60 ns | 55.099 ns | ss_1v62_m40 | met |
 | Summing-node jump left when the short opens | extracted ota1 | at most 2% | 1.178% | ss_1v62_m40 | met |
-| Reference charge per cycle, spread over -0.3, 0, +0.3 V | extracted ota1 | at most 1% | 0.47906% | ff_1v98_85 | met |
+| Reference charge per cycle, spread over -0.3, 0, +0.3 V | extracted ota1 | at most 1% | 0.47942% | ff_1v98_85 | met |
 | First-integrator noise, SNR with ideal quantization (estimate) | extracted ota1 | at least 80 dB | 79.798 dB | ff_1v98_85 | missed after nine attempts, listed in signoff/pending |
 | ota1 main-loop phase margin, double injection, both phases and chop states | extracted ota1 | at least 60 deg | 71.153 deg | ff_1v98_m40 | met |
 | FAn boost loop margin, phase-1 load | extracted ota1 | at least 60 deg | 76.964 deg | ss_1v62_m40 | met |
@@ -100,15 +100,17 @@ Before the model, the ideal loop with ota1's measured gain against output was es
 the project (the loop estimate beside the architecture plan, on the schematic's gain sweeps at 37fb7c1): 84.48 to 85.58 dB over the corners.
 The model now carries the same gain curve, read on the extraction, together with the noise and the references.
 
-A clean-clone `.ci/run` at 513f486 with an empty HOME built the layout from its scripts, ended SIGNOFF PASS for
+A clean-clone `.ci/run` at f57e4de with an empty HOME built the layout from its scripts, ended SIGNOFF PASS for
 signoff/ota1.toml and SIGNOFF OPEN for signoff/sorrel.toml with exit 0, and is the run quoted above. Its `make test`
-took 2616 s (44 minutes): the spec check 2134 s and the faults 403 s. Most of the time goes to the 15 mod runs, each
+took 2503 s (42 minutes): the spec check 2012 s and the faults 400 s. Most of the time goes to the 15 mod runs, each
 of which simulates the transistors for about 9 to 12 minutes (17 to 19 minutes at ff_1v98_m40, where the edges are
 fastest), then the model's parameter decks and build, and to the ota1 bench's 60 mismatch samples. The clean-clone
-run at 5b3b17e, before the refcharge bench's longer lead-in (doc/failures.md), gave the same figures except
-ref_charge_spread (1.034% at ss_1v62_m40) and took 2404 s. The run before it, at 9880ea0, failed: one of ota1's
-operating points in the model's gain deck landed 0.2 mV off its neighbours at tt, so the transfer was not monotonic
-and every mod and model run stopped there; 5b3b17e takes the transfer from the integral of one over the gain.
+run at 513f486, with the same refcharge bench but its windows typed into the deck, took 2616 s and gave the same
+figures except ref_charge_spread (0.479% at ff_1v98_85). The run at 5b3b17e, before the refcharge bench's longer
+lead-in (doc/failures.md), read ref_charge_spread at 1.034% at ss_1v62_m40 and took 2404 s. The run before it, at
+9880ea0, failed: one of ota1's operating points in the model's gain deck landed 0.2 mV off its neighbours at tt, so
+the transfer was not monotonic and every mod and model run stopped there; 5b3b17e takes the transfer from the
+integral of one over the gain.
 
 ## Layout
 

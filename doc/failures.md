@@ -483,8 +483,8 @@ was still rising after the start-up overshoot of ota1's output common mode (1.55
 time constant of about 0.7 us). The 4 mV is Cs1 x 4 mV, about 1.2% of the charge a cycle, more from vrefp and less
 into vrefn. The bench now runs 40 cycles at 0 V before its first window (tb/stimulus.py), where the common mode at
 the select edge is within 1 mV of its end value. With it the row reads 0.16 to 0.48% over the five corners (worst
-ff_1v98_85) and 0.29 to 0.50% at the four crossings (worst ff_1v62_85), from `signoff sim` on the refcharge bench
-with the files of b5c8d71. No part of the circuit was changed.
+ff_1v98_85) in the clean-clone CI run at f57e4de, and 0.29 to 0.50% at the four crossings (worst ff_1v62_85) from
+`signoff sim` on the refcharge bench with the files of b5c8d71. No part of the circuit was changed.
 
 ## model parameters: an operating point 0.2 mV off
 

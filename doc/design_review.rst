@@ -332,8 +332,9 @@ contributions, and the input pair's region of the layout.
      - a locked row missed inside the ranges
      - The cascodes are twice as wide, so both output stacks stay in saturation at +-0.85 V at ff_1v62_85 with
        ota1's bias unchanged. `make crossings` runs on the extraction and includes the mod bench at ff_1v62_85 and
-       ss_1v98_m40 at the three inputs. In its run at b89f152 ota1_gain_wide gave 60.91 dB at ff_1v62_85 and
-       boost_ringing 1 crossing at ss_1v98_m40; the crossings still missed are listed in signoff/pending.
+       ss_1v98_m40 at the three inputs. In its run at b89f152 ota1_gain_wide read 60.91 dB at ff_1v62_85 with
+       cmfb held at 1 Hz and fails there with the common-mode loop acting, and boost_ringing gave 1 crossing at
+       ss_1v98_m40; the crossings still missed are listed in signoff/pending.
      - `make crossings`; doc/corners.md gives every figure of its run.
 
 Review of the specification as built

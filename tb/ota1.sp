@@ -90,6 +90,8 @@ XCs2n cs2_n vcm sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * Common-mode servo for the fixtures: proportional at DC, its pole near 1e-10 Hz, released
 * at 2 ns in the transient so that the switched-capacitor CMFB alone holds the common mode.
+* It also holds cmfb at the 1 Hz reading, so the common-mode loop is open there and the gain
+* near the ends of the swing reads high.
 Bcmerr cmerr 0 V = (v(outp) + v(outn))/2 - v(vocm)
 Rint cmerr cmslow 1
 Cint cmslow 0 1e9

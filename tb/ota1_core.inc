@@ -36,7 +36,8 @@ Cerr errslow 0 1e9
 Bnull offn 0 V = max(-30m, min(30m, -30 * v(errslow)))
 
 * Common-mode servo on the CMFB node in place of the clocked loop, which needs the clocks.
-* Its pole is near 1e-10 Hz, so it holds the DC point and leaves the gain reading alone.
+* Its pole is near 1e-10 Hz, so it holds the DC point. It also holds cmfb at the 1 Hz reading,
+* so the common-mode loop is open there and the gain near the ends of the swing reads high.
 .global cmfb
 Bcmerr cmerr 0 V = (v(outp) + v(outn))/2 - v(vocm)
 Rint cmerr cmslow 1

@@ -37,7 +37,7 @@ as it must while a row is missed.
 | ota2_cm_ringing, ota2_cm_ringing_cont | at most 1 | 0 | 0 | 0 | 0 |
 | ota2_op_cm | at most 10 mV | met, 0.006 to 0.21 mV | | | |
 | ota1_gain | at least 72 dB | 88.10 dB | 73.92 dB | 85.74 dB | 79.54 dB |
-| ota1_gain_wide | at least 60 dB | 87.60 dB | 60.91 dB | 83.64 dB | 78.44 dB |
+| ota1_gain_wide | at least 60 dB | 87.60 dB | fails with the common-mode loop acting (60.91 dB with cmfb held at 1 Hz) | 83.64 dB | 78.44 dB |
 | ota1_pm (double injection) | at least 60 deg | 71.9 deg | 73.3 deg | 71.4 deg | 74.4 deg |
 | fan_pm_phase1, fan_pm_phase2 | at least 60 deg | 78.8, 76.7 deg | 81.4, 79.9 deg | 74.7, 72.7 deg | 82.8, 81.4 deg |
 | fap_pm_phase1, fap_pm_phase2 | at least 60 deg | 69.4, 69.4 deg | 71.0, 71.0 deg | 67.8, 67.9 deg | 73.0, 73.0 deg |
@@ -71,12 +71,13 @@ mod_dc_typ at tt_1v80_27 alone, but `signoff sim --corner` judges them at whatev
 prints power as missed at ff_1v62_85, where the constant-gm bias draws the most current. That is not a miss of the
 specification, and the power row is met at tt in the sign-off run.
 
-The two cases that the schematic run missed are mended. At ff_1v62_85 the PMOS cascode on the high output had left
-saturation at +0.85 V (0.09 V across against a Vdsat of 0.32 V on the extraction), and the NMOS cascode on the low
-output sat at its edge. Both are now twice as wide, and the wide-swing gain is 60.91 dB there, without moving the
-folding nodes, which every earlier fix had done at a cost in noise (doc/failures.md). At ss_1v98_m40 the boost
-outputs now cross once after p2d. The common-mode counts at ss_1v62_m40_rclow and ff_1v98_85_rchigh come from the
-same undershoot after the select edge as at ff_1v98_85 (doc/failures.md, int1_cm_ringing at ff_1v98_85). The two
-boost crossings at ff_1v62_85 fall in the first phase 1 after the step to the edge of the swing, where the output
-common mode is still 15 mV from its final value when p1d rises. ota2's gain still falls to 45.8 dB at ff_1v62_85,
-which no row holds; the model takes ota2's transfer at the corner.
+Of the two cases that the schematic run missed, boost_ringing at ss_1v98_m40 is mended, and the boost outputs
+now cross once after p2d. At ff_1v62_85 the PMOS cascode on the high output had left saturation at +0.85 V (0.09 V
+across against a Vdsat of 0.32 V on the extraction), and the NMOS cascode on the low output sat at its edge. Both
+are now twice as wide, without moving the folding nodes, which every earlier fix had done at a cost in noise
+(doc/failures.md). With the wider cascodes the wide-swing gain reads 60.91 dB there with cmfb held at 1 Hz, but
+ota1_gain_wide fails at ff_1v62_85 with the common-mode loop acting. The common-mode counts at ss_1v62_m40_rclow
+and ff_1v98_85_rchigh come from the same undershoot after the select edge as at ff_1v98_85 (doc/failures.md,
+int1_cm_ringing at ff_1v98_85). The two boost crossings at ff_1v62_85 fall in the first phase 1 after the step to
+the edge of the swing, where the output common mode is still 15 mV from its final value when p1d rises. ota2's
+gain still falls to 45.8 dB at ff_1v62_85, which no row holds; the model takes ota2's transfer at the corner.

@@ -714,6 +714,18 @@ routed netlist holds as many gates as synthesis made.
 With NUM_CORES left to the flow, a run under `signoff sim` routed on one thread. The flow takes nproc, and nproc
 follows the OMP_NUM_THREADS=1 that signoff sets for its benches. NUM_CORES is now set to 8 in flow/config.mk.
 
+## mod bench: the runs at ff_1v98_m40 came close to their time limit
+
+The mod bench stopped a run after 20 minutes. In a clean-clone `signoff run signoff/sorrel.toml` at 2d93298 on
+this machine's eight cores, the three runs at ff_1v98_m40 took 1004 to 1039 s, of which 862 to 880 s were the
+transistor transient, and the twelve runs at the other corners took 456 to 562 s. The ff_1v98_m40 runs are the
+last mod runs to start, and their final 430 to 480 s ran beside the flow's eight routing threads, which signoff
+counts as one bench. On four cores (`taskset -c 0-3`, same commit) the flow started after them, and they took
+695 s. CI's run of the same commit took 3783 s, against 2481 s for the clean-clone `.ci/run` here, and ended with
+the spec check failed. The lines kept from that run do not name the failed item, so a run at ff_1v98_m40 past
+its 20 minutes is the cause that fits those times, not one that was read. The limit is now 60 minutes, which
+still stops a run that hangs but no longer depends on how loaded the machine is.
+
 ## dec_power: the chain's power at tt
 
 The routed chain's power, from OpenSTA at tt_025C_1v80 with the activity of the gate-level run on the model's

@@ -723,8 +723,8 @@ last mod runs to start, and their final 430 to 480 s ran beside the flow's eight
 counts as one bench. On four cores (`taskset -c 0-3`, same commit) the flow started after them, and they took
 695 s. CI's run of the same commit took 3783 s, against 2481 s for the clean-clone `.ci/run` here, and ended with
 the spec check failed. The lines kept from that run do not name the failed item, so a run at ff_1v98_m40 past
-its 20 minutes is the cause that fits those times, not one that was read. The limit is now 60 minutes, which
-still stops a run that hangs but no longer depends on how loaded the machine is.
+its 20 minutes is the cause that fits those times, not one that was read. The limit is now 60 minutes, about
+3.5 times the longest of those runs, so it is meant to stop a run that hangs rather than one that is slow.
 
 ## dec_power: the chain's power at tt
 
